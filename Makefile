@@ -1,0 +1,28 @@
+CORNER ?= tt
+SEED ?= 7
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/ibazo.limits.toml', 'rb'))['corner']))")
+PACKAGES := numpy scipy matplotlib pytest
+
+.PHONY: sim mc check test packages corner
+
+sim: corner
+	signoff sim signoff/ibazo.toml ramps steps --corner $(CORNER) --at iph=1e-11,1e-10,1e-9 --samples 0 --out build/sim/$(CORNER)
+
+mc: corner
+	signoff sim signoff/ibazo.toml ramps --corner $(CORNER) --at iph=1e-10 --samples 30 --seed $(SEED) --out build/mc/$(CORNER)_seed$(SEED)
+	$(PYTHON) -m ibazo.samples build/mc/$(CORNER)_seed$(SEED) ramps threshold_on threshold_off
+
+check: packages test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: packages
+	$(PYTHON) -m pytest -q tests
+
+packages:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PACKAGES)
+
+corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2;; esac

@@ -1,0 +1,27 @@
+* ibazo pixel bench fixture
+
+* bench photodiode
+Bphoto pd 0 I = {iph} * exp(v(contrast)) + 1f * pow(2, (temper - 27) / 8)
+Cphoto pd 0 40f
+
+* bias currents
+Iib_pr ib_pr 0 10n
+Iib_sf vdd ib_sf 1n
+Iib_amp vdd ib_amp 2n
+Iib_cmp vdd ib_cmp 1n
+Iib_hold vdd ib_hold 0.5n
+
+* references through 100 kOhm
+Vvref vref_source 0 {vref}
+Rvref vref_source vref 100k
+Vvon von_source 0 {vref - window_on}
+Rvon von_source von 100k
+Vvoff voff_source 0 {vref + window_off}
+Rvoff voff_source voff 100k
+
+Xpixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_hold vdd 0 pixel
+Con on 0 10f
+Coff off 0 10f
+
+* reset latches cleared after the operating point
+.ic v(xpixel.xreset.on_latch)=0 v(xpixel.xreset.off_latch)=0

@@ -1,0 +1,23 @@
+ibazo idle: events during 20 ms of constant photocurrent after settling
+.param iph=10p
+.param vref=0.9 window_on=0.060 window_off=0.060
+.include cells/pixel.spice
+.include benches/fixture.spice
+
+.param t_settle = 10m
+.param t_stop = 30m
+
+Vdd vdd 0 {vdd}
+Vcontrast contrast 0 0
+Vwindow window 0 PWL(0 0 {t_settle} 0 {t_settle + 1n} 1)
+
+.save v(window) v(vdd) v(on) v(off)
+
+.csparam t_stop={t_stop}
+
+.control
+set num_threads=1
+tran 10u $&t_stop
+write idle.raw v(window) v(vdd) v(on) v(off)
+.endc
+.end

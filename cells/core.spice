@@ -1,0 +1,35 @@
+.include ota.spice
+.include caparray.spice
+.include comparator.spice
+
+.subckt core vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd vss
+
+* differencing amplifier
+Xamp vref va vdiff ib_amp vdd vss ota
+Xcaps vsf va vdiff vss caparray
+* wire estimate
+Cwire_va va vss 5f
+* wire estimate
+Cwire_vdiff vdiff vss 10f
+
+* reset switch, nfet minimum size
+XMresetn va rst vdiff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.1218 pd=1.64 ps=1.42
+* pfet width for equal overlap injection; va diffusions sized for equal junction leakage at 70 C
+XMresetp va rst_b vdiff vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* comparators
+Xon vdiff von on_raw ib_cmp vdd vss comparator
+Xoff voff vdiff off_raw ib_cmp vdd vss comparator
+
+* amplifier master, two tail units for 1:5
+XMampm0 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMampm1 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator master, five tail units for 1:2
+XMcmpm0 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcmpm1 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcmpm2 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcmpm3 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcmpm4 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends core

@@ -1,0 +1,18 @@
+.subckt photoreceptor pd vpr ib_pr vdd vss
+* feedback, weak inversion up to 1 nA; long, so its gate adds to the load on vpr and lifts vpr
+XMfb vdd vpr pd vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gain stage, narrow to keep vpd high for the follower sink; a small gate on pd keeps the damping
+XMgain vpr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load, long for flicker, 1:1 with its master
+XMload vpr ib_pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* master, the load's unit
+XMmaster ib_pr ib_pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cc 40 fF splits the poles and sets the shot noise; its metal3 bottom plate goes on vpr, away from pd
+XCc pd vpr sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+* Cout 80 fF limits the gain stage's noise bandwidth
+XCout vpr vss sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+* wire estimate
+Cwire_pd pd vss 1f
+* wire estimate
+Cwire_vpr vpr vss 1f
+.ends photoreceptor

@@ -1,0 +1,146 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ibazo import extract
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+
+
+def figures(mode, name):
+    return dict(extract.figures(mode, extract.load(CASES / name, mode)))
+
+
+def run(mode, name):
+    return subprocess.run(
+        [sys.executable, "-m", "ibazo.extract", mode, str(CASES / name)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+    )
+
+
+def test_crossings_interpolate_and_keep_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 0.0, 2.0, 0.0])
+    assert np.allclose(extract.crossings(time, signal, 0.5, rising=True), [0.5, 2.25])
+    assert np.allclose(extract.crossings(time, signal, 0.5, rising=False), [1.5, 3.75])
+
+
+def test_ramp_thresholds_known():
+    result = figures("ramps", "ramps_known.raw")
+    assert result["threshold_on"] == pytest.approx(14.0, abs=0.05)
+    assert result["threshold_off"] == pytest.approx(12.0, abs=0.05)
+    assert result["events_on"] == 3 and result["events_off"] == 3
+    assert result["residue_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_event_just_after_the_turn_counts():
+    result = figures("ramps", "ramps_late_event.raw")
+    assert result["events_on"] == 3
+    assert result["threshold_on_min"] == pytest.approx(14.0, abs=0.05)
+    assert result["threshold_on_max"] == pytest.approx(15.0, abs=0.05)
+
+
+def test_swapped_polarity_fails():
+    with pytest.raises(extract.ExtractError, match="swapped"):
+        figures("ramps", "ramps_swapped.raw")
+
+
+def test_event_without_reset_fails():
+    with pytest.raises(extract.ExtractError, match="no measured reset"):
+        figures("ramps", "ramps_no_reset.raw")
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("ramps_no_rst.raw", "node rst"),
+        ("ramps_truncated.raw", "ends after"),
+        ("ramps_garbled.raw", "garbled"),
+        ("no_such_file.raw", "cannot read"),
+    ],
+)
+def test_bad_input_fails_with_one_line(name, message):
+    result = run("ramps", name)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and message in lines[0] and lines[0].startswith("extract: error:")
+
+
+def test_steps_known():
+    result = figures("steps", "steps_known.raw")
+    assert result["step_count"] == 12
+    assert result["wrong_events"] == 0
+    assert result["latency_on_2x_us"] == pytest.approx(30.0, abs=0.1)
+    assert result["latency_off_2x_us"] == pytest.approx(20.0, abs=0.1)
+    assert result["latency_on_20_us"] == pytest.approx(10.4, abs=0.2)
+
+
+def test_steps_worst_latency_in_both_orders():
+    forward = figures("steps", "steps_known.raw")
+    reverse = figures("steps", "steps_known_reversed.raw")
+    for name in ("latency_on_2x_us", "latency_off_2x_us"):
+        assert forward[name] == pytest.approx(reverse[name], abs=0.01)
+
+
+def test_steps_swapped_polarity_counts_every_large_step():
+    result = figures("steps", "steps_swapped.raw")
+    assert result["wrong_events"] == 16
+    assert "latency_on_2x_us" not in result
+
+
+def test_event_after_five_percent_step_is_wrong():
+    assert figures("steps", "steps_five_percent_event.raw")["wrong_events"] == 1
+
+
+@pytest.mark.parametrize(
+    "points, responses, wrong",
+    [
+        (4.9, [], 0),
+        (-4.9, [(1.0, -1)], 1),
+        (18.2, [(1.0, 1)], 0),
+        (18.2, [], 1),
+        (18.2, [(1.0, -1)], 2),
+        (18.2, [(1.0, 1), (2.0, 1)], 1),
+        (-69.3, [(1.0, -1)] * 6, 0),
+        (-69.3, [(1.0, -1)] * 7, 1),
+        (69.3, [(1.0, 1), (2.0, -1)], 1),
+    ],
+)
+def test_judge_step(points, responses, wrong):
+    assert extract.judge_step(points, responses) == wrong
+
+
+def test_idle_counts_only_the_window():
+    assert figures("idle", "ramps_known.raw")["events"] == 6
+
+
+def test_no_raw_path_without_signoff_dir(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert extract.main(["ramps"]) == 1
+
+
+def test_unknown_mode_is_refused():
+    assert extract.main(["noise"]) == 2
+
+
+def test_one_event_against_the_ramp_fails():
+    with pytest.raises(extract.ExtractError, match="1 of 7 events"):
+        figures("ramps", "ramps_glitch.raw")
+
+
+def test_cases_are_the_generators_output(tmp_path):
+    sys.path.insert(0, str(CASES))
+    try:
+        import make_cases
+    finally:
+        sys.path.remove(str(CASES))
+    make_cases.main(tmp_path)
+    for written in sorted(tmp_path.glob("*.raw")):
+        assert written.read_bytes() == (CASES / written.name).read_bytes(), written.name
