@@ -47,9 +47,10 @@ class Pixel:
             index = int(np.searchsorted(grid, release))
         return found, resets
 
-    def record(self, contrast, stop, window, found, resets):
+    def record(self, contrast, stop, window, found, resets, glitches_off=()):
         pulses_on = [(when, release) for (when, polarity), (_, release) in zip(found, resets) if polarity > 0]
         pulses_off = [(when, release) for (when, polarity), (_, release) in zip(found, resets) if polarity < 0]
+        pulses_off = sorted(pulses_off + list(glitches_off))
         signals = {
             "contrast": contrast,
             "window": step_wave([(window[0], window[1])], 1.0, stop),
@@ -74,7 +75,7 @@ def step_wave(pulses, height, stop, offset=0.0):
     return np.array(times), np.array(values)
 
 
-def sample(signals, stop, coarse=10e-6):
+def sample(signals, stop, coarse=100e-6):
     grid = [np.arange(0.0, stop, coarse), [stop]]
     grid += [times for times, _ in signals.values()]
     time = np.unique(np.clip(np.concatenate(grid), 0.0, stop))
@@ -193,9 +194,10 @@ def main(folder=HERE):
     write_raw(folder / "ramps_no_rst.raw", columns, [name for name in ORDER if name != "rst"])
     write_raw(folder / "ramps_no_reset.raw", dict(columns, rst=np.zeros_like(columns["rst"])), ORDER)
 
+    # one OFF pulse with no reset of its own while the contrast rises
     rising = window_start + 1.5e-3
-    glitch = np.interp(columns["time"], *step_wave([(rising, rising + 50e-6)], VDD, stop))
-    write_raw(folder / "ramps_glitch.raw", dict(columns, off=np.maximum(columns["off"], glitch)), ORDER)
+    glitch = pixel.record(contrast, stop, (window_start, stop), found, resets, [(rising, rising + 50e-6)])
+    write_raw(folder / "ramps_glitch.raw", glitch, ORDER)
 
     # the third ON crossing comes half a point before the top, so its event follows the turn
     contrast, window_start, stop = ramp_contrast(1e-3, 5.0, 45.5)
