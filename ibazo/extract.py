@@ -1,9 +1,4 @@
-"""Thresholds, latencies and event counts from the pixel benches' raw files.
-
-The benches write the nodes below into their raw file. contrast is the natural log of the
-photocurrent over its bench value, so contrast in points is 100 times it. window is high
-over the part of the record that is judged; events before it (settling, priming) are ignored.
-"""
+"""Thresholds, latencies and event counts from the pixel benches' raw files."""
 
 import math
 import os
@@ -18,6 +13,8 @@ SMALL_STEP_POINTS = 10.0
 LARGE_STEP_POINTS = 50.0
 FLAT_TOLERANCE = 1e-7
 
+# contrast is ln of the photocurrent over its bench value; window is high over the judged
+# part of the record, so events while settling and priming are ignored
 NODES = {
     "ramps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
     "steps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
@@ -199,6 +196,7 @@ def worst_latencies(results):
 
 
 def figures(mode, record):
+    """Figures as (name, value), and the lines to print before them."""
     if mode == "ramps":
         on, off = ramp_thresholds(record)
         out = [
@@ -211,21 +209,21 @@ def figures(mode, record):
             ("events_on", len(on)),
             ("events_off", len(off)),
         ]
-        return out + residue_figures(record)
+        return out + residue_figures(record), []
     if mode == "steps":
         results, wrong_before = step_responses(record)
         if not results:
             raise ExtractError("no contrast step in the judged window")
         out = [("step_count", len(results)), ("wrong_events", wrong_before + sum(r["wrong"] for r in results))]
         out += sorted(worst_latencies(results).items())
-        return out + residue_figures(record)
+        return out + residue_figures(record), step_lines(results)
     if mode == "idle":
-        return [("events", len(judged(record, events(record))))]
+        return [("events", len(judged(record, events(record))))], []
     if mode == "startup":
         results, wrong_before = step_responses(record)
         if not results:
             raise ExtractError("no contrast step in the judged window")
-        return [("wrong", wrong_before + sum(r["wrong"] for r in results)), ("events_before_step", wrong_before)]
+        return [("wrong", wrong_before + sum(r["wrong"] for r in results)), ("events_before_step", wrong_before)], []
     raise ExtractError(f"unknown bench {mode}; known: {', '.join(NODES)}")
 
 
@@ -237,8 +235,7 @@ def residue_figures(record):
     return [("residue_mv", np.mean(residues)), ("residue_worst_mv", worst)]
 
 
-def step_lines(record):
-    results, _ = step_responses(record)
+def step_lines(results):
     lines = []
     for result in results:
         latency = "-" if result["latency"] is None else f"{1e6 * result['latency']:.1f} us"
@@ -269,9 +266,7 @@ def main(argv=None):
         print("extract: error: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        record = load(path, mode)
-        out = figures(mode, record)
-        notes = step_lines(record) if mode == "steps" else []
+        out, notes = figures(mode, load(path, mode))
     except ExtractError as error:
         print(f"extract: error: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,8 @@ ROOT = CASES.parent.parent
 
 
 def figures(mode, name):
-    return dict(extract.figures(mode, extract.load(CASES / name, mode)))
+    out, _ = extract.figures(mode, extract.load(CASES / name, mode))
+    return dict(out)
 
 
 def run(mode, name):
