@@ -7,8 +7,11 @@ PACKAGES := numpy scipy matplotlib pytest
 
 .PHONY: sim mc check test packages corner
 
+# Each row keeps its own photocurrents; a sweep of every row over all three would judge
+# the 1 nA latency rows at 10 pA.
 sim: corner
-	signoff sim signoff/ibazo.toml ramps steps --corner $(CORNER) --at iph=1e-11,1e-10,1e-9 --samples 0 --out build/sim/$(CORNER)
+	signoff sim signoff/ibazo.toml ramps steps --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)
+	signoff sim signoff/ibazo.toml ramps --corner $(CORNER) --at iph=1e-10 --samples 0 --out build/sim/$(CORNER)_100pA
 
 mc: corner
 	signoff sim signoff/ibazo.toml ramps --corner $(CORNER) --at iph=1e-10 --samples 30 --seed $(SEED) --out build/mc/$(CORNER)_seed$(SEED)
