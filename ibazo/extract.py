@@ -195,6 +195,14 @@ def worst_latencies(results):
     return worst
 
 
+def judged_steps(record):
+    """Step responses, wrong responses before the first step, and all wrong responses."""
+    results, wrong_before = step_responses(record)
+    if not results:
+        raise ExtractError("no contrast step in the judged window")
+    return results, wrong_before, wrong_before + sum(result["wrong"] for result in results)
+
+
 def figures(mode, record):
     """Figures as (name, value), and the lines to print before them."""
     if mode == "ramps":
@@ -211,19 +219,15 @@ def figures(mode, record):
         ]
         return out + residue_figures(record), []
     if mode == "steps":
-        results, wrong_before = step_responses(record)
-        if not results:
-            raise ExtractError("no contrast step in the judged window")
-        out = [("step_count", len(results)), ("wrong_events", wrong_before + sum(r["wrong"] for r in results))]
+        results, wrong_before, wrong = judged_steps(record)
+        out = [("step_count", len(results)), ("wrong_events", wrong)]
         out += sorted(worst_latencies(results).items())
         return out + residue_figures(record), step_lines(results)
     if mode == "idle":
         return [("events", len(judged(record, events(record))))], []
     if mode == "startup":
-        results, wrong_before = step_responses(record)
-        if not results:
-            raise ExtractError("no contrast step in the judged window")
-        return [("wrong", wrong_before + sum(r["wrong"] for r in results)), ("events_before_step", wrong_before)], []
+        _, wrong_before, wrong = judged_steps(record)
+        return [("wrong", wrong), ("events_before_step", wrong_before)], []
     raise ExtractError(f"unknown bench {mode}; known: {', '.join(NODES)}")
 
 
