@@ -3,21 +3,42 @@ SEED ?= 7
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/ibazo.limits.toml', 'rb'))['corner']))")
-PACKAGES := numpy scipy matplotlib pytest
+CROSSINGS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('crossings/crossings.toml', 'rb'))['corner']))")
+PACKAGES := numpy scipy matplotlib pytest klayout
+GDS := build/gds/core.gds
 
-.PHONY: sim mc check test packages corner
+.PHONY: sim mc layout extract crossings check test packages corner
 
-# Each row keeps its own photocurrents; a sweep of every row over all three would judge
+# Each row keeps its own photocurrents. A sweep of every row over all three would judge
 # the 1 nA latency rows at 10 pA.
-sim: corner
+sim: corner $(GDS)
 	signoff sim signoff/ibazo.toml ramps steps --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)
 	signoff sim signoff/ibazo.toml ramps --corner $(CORNER) --at iph=1e-10 --samples 0 --out build/sim/$(CORNER)_100pA
 
-mc: corner
+mc: corner $(GDS)
 	signoff sim signoff/ibazo.toml ramps --corner $(CORNER) --at iph=1e-10 --samples 30 --seed $(SEED) --out build/mc/$(CORNER)_seed$(SEED)
 	$(PYTHON) -m ibazo.samples build/mc/$(CORNER)_seed$(SEED) ramps threshold_on threshold_off
 
-check: packages test
+$(GDS): layout/core.py | packages
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/core.py $@
+
+layout: $(GDS)
+
+extract: corner $(GDS)
+	signoff extract signoff/core.toml core
+	signoff sim signoff/ibazo.toml ramps --corner $(CORNER) --at iph=1e-10 --samples 0 --out build/extract/$(CORNER)
+
+# Each block's shortest bench once at the crossings that are not corners, outside CI
+crossings: $(GDS)
+	@for crossing in $(CROSSINGS); do \
+	    signoff sim crossings/crossings.toml ramps steps idle noise stability amp_stability startup \
+	        --corner $$crossing --samples 0 --out build/crossings/$$crossing || exit 1; \
+	done
+	$(PYTHON) -m ibazo.corners build/crossings $(CROSSINGS) > build/crossings/corners.md
+	mv build/crossings/corners.md doc/corners.md
+
+check: packages test $(GDS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -25,7 +46,7 @@ test: packages
 	$(PYTHON) -m pytest -q tests
 
 packages:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PACKAGES)
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PACKAGES)
 
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2;; esac

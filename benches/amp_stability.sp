@@ -1,10 +1,5 @@
 ibazo differencing amplifier in its reset loop: overshoot on a small reference step
 .param iph=100p
-.param vref=0.9 window_on=0.060 window_off=0.060
-.param step=10m
-.param edge=1u
-.param t_step=200u
-.param t_stop=400u
 
 Vdd vdd 0 {vdd}
 
@@ -19,38 +14,5 @@ Iib_sf vdd ib_sf 1n
 Vrst rst 0 {vdd}
 Vrst_b rst_b 0 0
 
-* references through 100 kOhm; a small step on vref
-Vvref vref_source 0 PWL(0 {vref} {t_step} {vref} {t_step + edge} {vref + step})
-Rvref vref_source vref 100k
-Vvon von_source 0 {vref - window_on}
-Rvon von_source von 100k
-Vvoff voff_source 0 {vref + window_off}
-Rvoff voff_source voff 100k
-Iib_amp vdd ib_amp 2n
-Iib_cmp vdd ib_cmp 1n
-
-Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd 0 core
-* reset block inputs
-Con_raw on_raw 0 5f
-Coff_raw off_raw 0 5f
-
-.save v(vdiff)
-
-.csparam t_step={t_step}
-.csparam t_stop={t_stop}
-
-.control
-set num_threads=1
-tran 0.2u $&t_stop 0 0.2u
-meas tran v_before find v(vdiff) at=$&t_step
-meas tran v_final find v(vdiff) at=$&t_stop
-meas tran v_peak max v(vdiff) from=$&t_step to=$&t_stop
-let rise = v_final - v_before
-let overshoot = 100 * (v_peak - v_final) / rise
-if rise < 5m
-  echo "Error: vdiff did not follow the reference step"
-else
-  echo "overshoot_pct = $&overshoot"
-end
-.endc
+.include benches/reference_step.spice
 .end

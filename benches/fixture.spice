@@ -1,15 +1,14 @@
 * ibazo pixel bench fixture
 
-* bench photodiode
-Bphoto pd 0 I = {iph} * exp(v(contrast)) + 1f * pow(2, (temper - 27) / 8)
-Cphoto pd 0 40f
+.include benches/photodiode.spice
+.include benches/references.spice
 
 * bias currents
 Iib_pr ib_pr 0 10n
 Iib_sf vdd ib_sf 1n
 Iib_amp vdd ib_amp 2n
 Iib_cmp vdd ib_cmp 1n
-Iib_hold vdd ib_hold 0.5n
+Iib_hold vdd ib_hold 0.2n
 
 * references through 100 kOhm
 Vvref vref_source 0 {vref}

@@ -1,6 +1,5 @@
 ibazo idle: events during 20 ms of constant photocurrent after settling
 .param iph=10p
-.param vref=0.9 window_on=0.060 window_off=0.060
 .include cells/pixel.spice
 .include benches/fixture.spice
 

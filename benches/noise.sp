@@ -1,8 +1,7 @@
 ibazo photoreceptor noise at vpr, 1 Hz to 1 MHz
 .param iph=100p
 Vdd vdd 0 {vdd}
-Bphoto pd 0 I = {iph} * exp(v(contrast)) + 1f * pow(2, (temper - 27) / 8)
-Cphoto pd 0 40f
+.include benches/photodiode.spice
 Vcontrast contrast 0 0
 * ngspice current sources are silent: the photodiode's shot noise is added below
 Bcurrent photocurrent 0 V = {iph} * exp(v(contrast)) + 1f * pow(2, (temper - 27) / 8)

@@ -1,6 +1,5 @@
 ibazo power: static supply power at constant photocurrent, bias masters included
 .param iph=100p
-.param vref=0.9 window_on=0.060 window_off=0.060
 .include cells/pixel.spice
 .include benches/fixture.spice
 

@@ -1,17 +1,14 @@
 ibazo ramps: ON and OFF thresholds on slow exponential photocurrent ramps
 .param iph=100p
-.param vref=0.9 window_on=0.060 window_off=0.060
 .include cells/pixel.spice
 .include benches/fixture.spice
 
+.include benches/prime.spice
+
 * timing
-.param tau_slow = {40f * 0.026 / (0.75 * iph)}
 .param rate = {2000 * min(5, sqrt(iph / 10p))}
 .param span = 50
-.param t_settle = {2m + 10 * tau_slow}
-.param t_rest = {1m + 10 * tau_slow}
-.param t_prime = {t_settle + 0.2m + t_rest}
-.param t_ramp = {t_prime + 0.2m + t_rest}
+.param t_ramp = {t_primed}
 .param t_top = {t_ramp + span / rate}
 .param t_bottom = {t_top + span / rate}
 .param t_stop = {t_bottom + 1m}
@@ -19,7 +16,7 @@ ibazo ramps: ON and OFF thresholds on slow exponential photocurrent ramps
 Vdd vdd 0 {vdd}
 
 * ln of the photocurrent ratio: settle, prime down and up, ramp up and down
-Vcontrast contrast 0 PWL(0 0 {t_settle} 0 {t_settle + 0.2m} -0.3 {t_prime} -0.3 {t_prime + 0.2m} 0
+Vcontrast contrast 0 PWL(0 0 {t_settle} 0 {t_settle + prime_edge} {prime_depth} {t_prime} {prime_depth} {t_prime + prime_edge} 0
 + {t_ramp} 0 {t_top} {span / 100} {t_bottom} 0 {t_stop} 0)
 Vwindow window 0 PWL(0 0 {t_ramp - 0.5m} 0 {t_ramp - 0.5m + 1n} 1)
 

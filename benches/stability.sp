@@ -2,14 +2,13 @@ ibazo photoreceptor stability on small photocurrent steps
 .param iph=100p
 .param contrast_step={ln(1.05)}
 .param edge=1u
-* 2 ms at 10 pA is about 13 slow time constants; the slow pole scales with iph
+* 2 ms at 10 pA is about 13 slow time constants, and the slow pole scales with iph
 .param tset={2e-14 / iph}
 .param tup={tset}
 .param tdown={2 * tset}
 .param tend={3 * tset}
 Vdd vdd 0 {vdd}
-Bphoto pd 0 I = {iph} * exp(v(contrast)) + 1f * pow(2, (temper - 27) / 8)
-Cphoto pd 0 40f
+.include benches/photodiode.spice
 Vcontrast contrast 0 PWL(0 0 {tup} 0 {tup + edge} {contrast_step} {tdown} {contrast_step} {tdown + edge} 0)
 Ipr ib_pr 0 10n
 Isf vdd ib_sf 1n

@@ -1,7 +1,6 @@
 ibazo startup: supply ramp from 0 V with the reset latch forced to either state
 .param iph=100p
 .param reset_init=0
-.param vref=0.9 window_on=0.060 window_off=0.060
 .include cells/pixel.spice
 .include benches/fixture.spice
 

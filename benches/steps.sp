@@ -1,15 +1,12 @@
 ibazo steps: no event on 5% steps, right events and latency on 20% and 2x steps
 .param iph=100p
-.param vref=0.9 window_on=0.060 window_off=0.060
 .include cells/pixel.spice
 .include benches/fixture.spice
 
+.include benches/prime.spice
+
 * timing
-.param tau_slow = {40f * 0.026 / (0.75 * iph)}
-.param t_settle = {2m + 10 * tau_slow}
-.param t_rest = {1m + 10 * tau_slow}
-.param t_prime = {t_settle + 0.2m + t_rest}
-.param t_first = {t_prime + 0.2m + t_rest}
+.param t_first = {t_primed}
 .param spacing = {0.4m + 12 * tau_slow}
 .param edge = 1u
 .param t_stop = {t_first + 12 * spacing}
@@ -18,7 +15,7 @@ Vdd vdd 0 {vdd}
 
 * ln of the photocurrent ratio: settle, prime, then +5%, back, -5%, back,
 * +20%, back, -20%, back, x2, back, /2, back
-Vcontrast contrast 0 PWL(0 0 {t_settle} 0 {t_settle + 0.2m} -0.3 {t_prime} -0.3 {t_prime + 0.2m} 0
+Vcontrast contrast 0 PWL(0 0 {t_settle} 0 {t_settle + prime_edge} {prime_depth} {t_prime} {prime_depth} {t_prime + prime_edge} 0
 + {t_first + 0 * spacing} 0 {t_first + 0 * spacing + edge} {ln(1.05)}
 + {t_first + 1 * spacing} {ln(1.05)} {t_first + 1 * spacing + edge} 0
 + {t_first + 2 * spacing} 0 {t_first + 2 * spacing + edge} {ln(0.95)}

@@ -7,10 +7,6 @@
 * differencing amplifier
 Xamp vref va vdiff ib_amp vdd vss ota
 Xcaps vsf va vdiff vss caparray
-* wire estimate
-Cwire_va va vss 5f
-* wire estimate
-Cwire_vdiff vdiff vss 10f
 
 * reset switch, nfet minimum size
 XMresetn va rst vdiff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.1218 pd=1.64 ps=1.42
@@ -25,11 +21,7 @@ Xoff voff vdiff off_raw ib_cmp vdd vss comparator
 XMampm0 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMampm1 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator master, five tail units for 1:2
+* comparator master, one tail unit for 1:10: 2 nA tails took 16 us of the latency
 XMcmpm0 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcmpm1 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcmpm2 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcmpm3 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcmpm4 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends core

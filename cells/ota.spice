@@ -4,7 +4,7 @@
 XMinp left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMinn right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pfet loads, 16 um2 each; more area slows the comparator mirror poles at 1 nA
+* pfet loads, 16 um2 each
 XMloadl left left vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMloadr right right vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -15,9 +15,10 @@ XMcross cross right vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 
 * nfet mirror, 16 um2 each, long for output resistance (sets the gain)
 XMsinkd cross cross vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink out cross vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4% narrower, since its 0.9 V drain adds 4% to the mirrored current (-1.8 mV offset in reset)
+XMsink out cross vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=8 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 
-* tail, ten units of the masters' unit (amplifier master 2 units, comparator master 5)
+* tail, ten master units for 1:5
 XMtail0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

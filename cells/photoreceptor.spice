@@ -1,6 +1,7 @@
 .subckt photoreceptor pd vpr ib_pr vdd vss
-* feedback, weak inversion up to 1 nA; long, so its gate adds to the load on vpr and lifts vpr
-XMfb vdd vpr pd vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feedback, W/L 1 for weak inversion at 1 nA (slope moves 4% from 10 pA to 1 nA, 10% at W/L 1/8)
+* its 1.16 um2 source leaks onto pd at 70 C, 4% off the slope at 10 pA
+XMfb vdd vpr pd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gain stage, narrow to keep vpd high for the follower sink; a small gate on pd keeps the damping
 XMgain vpr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * load, long for flicker, 1:1 with its master

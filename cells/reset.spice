@@ -40,10 +40,11 @@ XMrst_n rst idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.12
 XMrst_p rst idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * hold delay
-* master and ramp sink, weak inversion at 0.5 nA, 16 um2 each for matching
+* master and ramp sink, weak inversion at 0.2 nA, 16 um2 each for matching
 XMmaster ib_hold ib_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsink sink ib_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 45 fF from vdd to the detector's trip at 0.5 nA is about 100 us; bottom plate on vdd so ramp follows the supply at power-up
+* 45 fF from vdd to the detector's trip at 0.2 nA is 210 to 285 us over the corners
+* bottom plate on vdd so that the ramp follows the supply at power-up
 XCramp vdd ramp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 XMdischarge ramp active sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * restore through about 0.3 uA, so done falls some 100 ns after the latches have cleared

@@ -85,3 +85,113 @@ in the design as built; the last column names the bench or test that covers each
      - minor
      - A 10 nA tail, with latency budgeted at 70 C with the gate loads.
      - latency_on_2x and latency_off_2x and their stretch rows.
+
+Review of the first cut
+-----------------------
+
+The first cut was rerun outside CI at six crossings of the specification's ranges, and its netlists and waveforms
+were read. Two crossings became corners: fs at 1.62 V and 0 C, and ff at 1.62 V and 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A 20% step is missed at fs, 1.62 V, 0 C and 10 pA. The +20% step fires late, the hold ends while the
+       photoreceptor is still settling, and the stored level is about 2.4 points short, so the return step needs
+       about 19.3 points against an OFF threshold of 16.9.
+     - serious
+     - FIX_11
+     - function at fs_1v62_0c (steps bench at 10 pA, 100 pA and 1 nA).
+   * - 12
+     - Fixed window voltages give thresholds from 11.4 to 16.9 points over corners and crossings, and ON sits 1.5
+       to 2.6 points below OFF at the hot corners.
+     - serious
+     - FIX_12
+     - threshold_on and threshold_off at all five corners, fs_1v62_0c and ff_1v62_70c among them.
+   * - 13
+     - Latency is set by the comparators. At 1 nA and tt vdiff crosses von about 8 us after a 2x step and the ON
+       output rises about 16 us later, 25 us in all against the 20 us stretch.
+     - moderate
+     - FIX_13
+     - latency_on_2x and latency_off_2x and their stretch rows, on the extracted core.
+   * - 14
+     - The function rows see the nominal pixel only. With a mean of 16.9 points and a sigma of 1 point, a pixel
+       1.3 sigma high misses a +20% step at fs, 1.62 V, 0 C.
+     - moderate
+     - The model predicts the share of an array that misses a 20% step or fires on a 5% step at each corner.
+     - model bench and datasheet (not built yet, listed in signoff/pending).
+   * - 15
+     - The hold sets the refractory period, the event pulse width and the highest event rate, and none of them is
+       documented.
+     - minor
+     - The datasheet states the hold against ib_hold and corner.
+     - datasheet (not built yet, listed in signoff/pending).
+
+Review of the plan for the drawn core
+-------------------------------------
+
+The plan for the drawn core and the model was read against the specification and the lock, looking for faults
+between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Once the core has its layout key, a circuit fault written into cells/core.spice, ota, caparray or
+       comparator reaches no simulation, and a fault that stops every event crashes the post script instead of
+       failing a row.
+     - serious
+     - Circuit faults go into the blocks that stay schematic, or patch the layout script and the schematic
+       together, and each must fail a row through its figure.
+     - the faults check of signoff/ibazo.toml (circuit faults not built yet, listed in signoff/pending).
+   * - 17
+     - With the layout key, ``make sim`` needs build/gds/core.gds, which is never committed, so it fails in a
+       fresh clone.
+     - moderate
+     - build/gds/core.gds is a file target of layout/core.py and a prerequisite of sim, mc, extract and check.
+     - ``make sim CORNER=tt`` in a fresh clone.
+   * - 18
+     - A signed model error fails whenever the model reads low, because a figure that meets a lone max only by
+       being negative fails.
+     - moderate
+     - The model bench prints the largest absolute difference under the row's name.
+     - model_error_on and model_error_off (not built yet, listed in signoff/pending).
+   * - 19
+     - Threshold sigma was judged at three of five corners.
+     - moderate
+     - The four sigma rows run at all five corners.
+     - threshold_sigma_on, threshold_sigma_off and their stretch rows.
+   * - 20
+     - The datasheet's inputs do not hold its curves, and build/signoff/* also matches the folders of
+       ``signoff sim``.
+     - moderate
+     - The datasheet reads only the sign-off runs' folders and a recorded ``make curves`` sweep.
+     - ``make datasheet`` (not built yet, listed in signoff/pending).
+   * - 21
+     - The core's own configuration would simulate at ngspice's default options, and reltol 1e-3 is about 0.9 mV
+       on vdiff.
+     - minor
+     - signoff/core.toml repeats the spice options of signoff/ibazo.toml.
+     - core_stability.
+   * - 22
+     - 10 fA on va for 30 ms drifts vdiff by 8.7 mV, not 4 mV, about 1.8 points at 70 C.
+     - minor
+     - Figure corrected. Net leakage on va stays under 10 fA with equal n and p diffusions, drawn and extracted.
+     - idle_events on the extracted core.
+   * - 23
+     - Fifteen C1 units cannot be point-symmetric on an even 4 x 4 grid.
+     - minor
+     - The C1 centroid lies within 1/15 pitch of the array's centre.
+     - LVS, and the sigma rows on the extracted core.

@@ -67,3 +67,27 @@ pixel bench starts it cleared with an .ic, and the startup bench forces each sta
 **Window centred too low.** The slope at vsf is about 1.15 U_T rather than U_T, and A_d is 14.1, so one point is
 about 4.2 mV at vdiff at tt. The 49 mV window gave about 12 points at tt and 10 at ff_1v98_70c. It is recentred
 to 60 mV on each side.
+
+## Layout
+
+**No room for C2's via2 at the tool-notes gap.** C2 sits at a centre place with C1 on all eight sides, so at
+1.48 um between capm edges its bottom plate could reach only 0.14 um past the capm before coming within 1.34 um
+of a C1 unit (capm.11). A via2 needs about 1.75 um of gap there. Every unit now sits at a 5.8 um pitch (1.8 um
+gap), which keeps the pitch uniform.
+
+**Full met4 pads on the capacitors.** Magic does not take the capm as a shield between met3 and met4, so pads
+0.15 um inside the capm were extracted as 33.7 fF from va to vsf and 5.2 fF to vss, about 40 fF of wiring on va.
+The pads now cover only 3 x 3 via3, joined by fifteen 0.4 um straps, and va carries 21 fF (array alone,
+`signoff extract` on a scratch configuration).
+
+**C2 lighter than a C1 unit.** With one strap end, C2 was extracted with 0.66 fF of strap load against about
+1.12 fF for each C1 unit, and C1/C2 came out 15.20. C2 now has two strap ends and a plate 0.45 um wide on every
+side, which gives 0.99 fF against 1.10 fF and a ratio of 15.05.
+
+**Width step in one diffusion.** The OTA's sink (1.92 um) and its diode (2 um) share one diffusion. Magic flagged
+poly.7 where the step lay in the middle of a 290 nm source region, because the wider finger had less than 250 nm
+of diffusion past its gate. Regions at a width step are now 330 nm, with the step 250 nm from the wider gate.
+
+**Comparator output on the wrong net.** LVS placed the comparator's output label on another net, because the
+label height in the middle zone summed four terms instead of averaging two. The formula was fixed in the inverter
+and the switch.
