@@ -7,7 +7,7 @@ CROSSINGS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for 
 PACKAGES := numpy scipy matplotlib pytest klayout
 GDS := build/gds/core.gds
 
-.PHONY: sim mc layout extract crossings check test packages corner
+.PHONY: sim mc layout extract picture crossings check test packages corner
 
 # Each row keeps its own photocurrents. A sweep of every row over all three would judge
 # the 1 nA latency rows at 10 pA.
@@ -24,6 +24,9 @@ $(GDS): layout/core.py | packages
 	$(PYTHON) layout/core.py $@
 
 layout: $(GDS)
+
+picture: $(GDS)
+	$(PYTHON) layout/picture.py $(GDS) doc/core_layout.png
 
 extract: corner $(GDS)
 	signoff extract signoff/core.toml core

@@ -106,19 +106,23 @@ were read. Two crossings became corners: fs at 1.62 V and 0 C, and ff at 1.62 V 
        photoreceptor is still settling, and the stored level is about 2.4 points short, so the return step needs
        about 19.3 points against an OFF threshold of 16.9.
      - serious
-     - FIX_11
+     - A hold of 210 to 285 us over the corners (ib_hold 0.2 nA) against the slow pole at 10 pA, chosen over a
+       smaller Cc (noise and overshoot) and a lower centre; the window recentred to 53 mV.
      - function at fs_1v62_0c (steps bench at 10 pA, 100 pA and 1 nA).
    * - 12
      - Fixed window voltages give thresholds from 11.4 to 16.9 points over corners and crossings, and ON sits 1.5
        to 2.6 points below OFF at the hot corners.
      - serious
-     - FIX_12
+     - The ON/OFF difference came from the amplifier's offset in reset (its output nfet at 0.9 V drain against
+       its diode's 0.4 V), removed with a 4% narrower output nfet. A W/L 1 feedback nfet keeps the slope within
+       4.4% from 10 pA to 1 nA. The switch's release step still depends on the supply, which leaves ON up to
+       about 1.9 points below OFF at 1.62 V.
      - threshold_on and threshold_off at all five corners, fs_1v62_0c and ff_1v62_70c among them.
    * - 13
      - Latency is set by the comparators. At 1 nA and tt vdiff crosses von about 8 us after a 2x step and the ON
        output rises about 16 us later, 25 us in all against the 20 us stretch.
      - moderate
-     - FIX_13
+     - Comparator tails from 2 nA to 10 nA (1:10 master), 16 um2 input pair kept.
      - latency_on_2x and latency_off_2x and their stretch rows, on the extracted core.
    * - 14
      - The function rows see the nominal pixel only. With a mean of 16.9 points and a sigma of 1 point, a pixel

@@ -10,6 +10,11 @@ schematic, in the block or pixel runs named.
 lowers the damping and raises the noise gain. A 1/4 um device gives 3.3% and 0.65 mV there (stability and noise
 benches).
 
+**Slope rising with light.** With the feedback nfet at W/L 1/8 it left weak inversion towards 1 nA, and the slope
+at vsf rose 10% from 10 pA to 1 nA. With the 1/T of the slope, the thresholds then spread by 1.35 over corners and
+photocurrents, equal to the 11 to 15 point target. At W/L 1 (4/4 um) the rise is 4.4% and the spread 1.29. At
+70 C its larger source diffusion on pd leaks and takes 4% off the slope at 10 pA.
+
 ## Core
 
 **Latency with 32 um2 devices.** A 32 um2 input pair and mirrors gave 36 to 42 us from the vsf step to the
@@ -23,6 +28,22 @@ release step of vdiff was +3.2, +2.1 and +4.8 mV (tt, ss, ff). A 0.8 um pfet bri
 **Drift of va with equal diffusions.** With equal minimum diffusions on va, the n+ junction leaks 72 fA against
 67 fA for the p+ at ff_1v98_70c, and vdiff drifted 4.7 mV in 30 ms. The two drain areas are now sized for equal
 leakage, and the drift is 0.9 mV.
+
+**ON below OFF at 1.62 V and at the hot corners.** After each reset vdiff started 2 to 4.7 mV below vref, so ON
+fired early and OFF late (ff_1v62_70c at 10 pA: 11.4 against 14.0 points). The comparators tripped alike, 1.55 mV
+inside each window, and drift between events was 0.01 mV/ms. The cause was the amplifier's offset in reset. Its
+output nfet sits at 0.9 V drain against its diode's 0.4 V and carried about 4% more current, which gave -1.6 to
+-2.0 mV at every corner. The switch's release step adds -1.1 to -1.8 mV at 1.62 V and +0.3 to +0.8 mV at 1.8 and
+1.98 V, because the nfet's channel charge grows with vdd and the pfet's does not. The output nfet is now 4%
+narrower (1.92 um), which brings the offset within 0.15 mV at every corner. Other pfet widths, half- and
+full-size dummy switches and vref = vdd/2 were tried for the switch step and did not remove its supply
+dependence (block runs at each corner).
+
+**Comparator latency.** With 2 nA tails the branch that the 60 mV overdrive starves at rest carried about 0.3 nA,
+and turning the mirrors round took about 15 us of the 25 us latency at 1 nA. The attempts, on the schematic at the
+worst corner: 5 nA tails gave 17.9 us at 115 nW; 10 nA tails 14.0 us at 140 nW with sigma 0.86/0.84 (tt) and
+0.95/0.90 points (fs_1v62_0c); 10 nA with an 8 um2 input pair 12.6 us but sigma 1.00/0.94 and 1.10/1.01. The
+comparators now have 10 nA tails from a 1:10 master and keep their 16 um2 input pair.
 
 **Comparator inverter leakage.** With a 0.15 um pfet and its input 20 mV below vdd, each comparator inverter leaked
 about 35 nA at ff_1v98_70c. A 0.35 um pfet removes it.
@@ -42,6 +63,13 @@ while the other sets.
 
 **Detector polarity.** Two inverters after the ramp held done high while the ramp was restored, so the latch
 could never set. A third inverter fixes the sense.
+
+**Hold shorter than the photoreceptor's settling at 10 pA.** At fs_1v62_0c a +20% step at 10 pA fired after
+183 us and the 110 us hold ended while the photoreceptor (slow pole about 140 us there) was still moving, so the
+stored level was 2.4 points short and the return step was missed. The hold is now 210 to 285 us over the corners
+(ib_hold 0.2 nA), which leaves 0.6 to 1.2 points unsettled after the step. A 20 fF Cc would halve the pole but
+raised the noise at ff_1v98_70c from 0.63 to 0.77 mV and the overshoot from 3.0 to 8.9%, and a lower centre
+alone would have pushed the hot 1 nA thresholds under 11 points.
 
 **Leakage of short pfets.** A 0.15 um pfet leaks about 30 nA per um at ff_1v98_70c, so every logic device is
 0.25 um long or more.
@@ -66,11 +94,12 @@ pixel bench starts it cleared with an .ic, and the startup bench forces each sta
 
 **Window centred too low.** The slope at vsf is about 1.15 U_T rather than U_T, and A_d is 14.1, so one point is
 about 4.2 mV at vdiff at tt. The 49 mV window gave about 12 points at tt and 10 at ff_1v98_70c. It is recentred
-to 60 mV on each side.
+to 60 mV on each side. The first cut's 60 mV gave up to 16.9 points at fs_1v62_0c. With the amplifier's offset
+removed, the longer hold and the flatter slope, the window is now 53 mV on each side.
 
 ## Layout
 
-**No room for C2's via2 at the tool-notes gap.** C2 sits at a centre place with C1 on all eight sides, so at
+**No room for C2's via2 at a 1.48 um gap.** C2 sits at a centre place with C1 on all eight sides, so at
 1.48 um between capm edges its bottom plate could reach only 0.14 um past the capm before coming within 1.34 um
 of a C1 unit (capm.11). A via2 needs about 1.75 um of gap there. Every unit now sits at a 5.8 um pitch (1.8 um
 gap), which keeps the pitch uniform.
@@ -91,3 +120,17 @@ of diffusion past its gate. Regions at a width step are now 330 nm, with the ste
 **Comparator output on the wrong net.** LVS placed the comparator's output label on another net, because the
 label height in the middle zone summed four terms instead of averaging two. The formula was fixed in the inverter
 and the switch.
+
+**Metal2 spacing at the va stack.** The via stack onto the OTA's inverting-input bus drew a 370 nm metal2 pad over
+the 320 nm bus, 115 nm from the inp bus. Stacks now draw pads only on the metals above the one they land on.
+
+**Unenclosed via at the switch.** The va metal1 line began at the via's centre, so the via had no metal1 around it
+on one side (via.4a, via.5a). The line now runs 160 nm past the via.
+
+**Load on vdiff.** The first routing ran von and voff 20 um beside vdiff on metal2 (3.65 fF each), and ib_cmp ran
+next to the vdiff riser (2.2 fF). The thresholds now come in through the comparators' empty left part and the
+supply lines stand between vdiff and ib_cmp, which brought vdiff from 37.2 to 33.5 fF.
+
+**Rails tied by position.** The top-level wiring joined the amplifier's and the ON comparator's vdd rails with
+one straight line, which held only while both blocks had the same height. A 2 um input pair in the comparator
+left its well floating. Every vdd rail now lands on one metal3 riser.
