@@ -71,6 +71,27 @@ stored level was 2.4 points short and the return step was missed. The hold is no
 raised the noise at ff_1v98_70c from 0.63 to 0.77 mV and the overshoot from 3.0 to 8.9%, and a lower centre
 alone would have pushed the hot 1 nA thresholds under 11 points.
 
+**Release step that follows the supply.** With fast rst and rst_b edges the switch's release step was -1.6 mV at
+fs_1v62_0c and -2.1 mV at ff_1v62_70c against +0.9 mV at ff_1v98_70c, because the nfet's channel charge grows with
+vdd and the pfet's does not. ON then sat up to 1.9 points below OFF at 1.62 V on the extracted core. The release
+is now slow: rst falls and rst_b rises through limiters of about 0.2 nA each, about 50 us/V, so that the
+amplifier takes back the channel charge while the switch still conducts. The step is now -0.03 to +0.42 mV over
+the corners (a spread of 0.58 mV against 2.98 mV, 1 nA, vdiff 300 us after the release in block runs). The closing
+edge stays fast. The nfet and pfet no longer turn off together: their crossings are 2.6 to 6.2 us apart and the
+pfet turns off last, and the 30-sample sigma at fs_1v62_0c did not change (1.39/1.31 before, 1.38/1.29 after).
+
+**Precharged stack node on rst_b.** With the limiting pfet at the rail and the two-pfet NOR stack below it, the
+stack node charged to vdd during an OFF reset and dumped onto rst_b at the release, a 0.6 V jump past the pfet's
+turn-off, so the step depended on the event's polarity. rst_b is now pulled up by one pfet gated by active.
+
+**Limiter source coupling into the bias.** A w=4 l=8 limiter next to its output had its source jump by the full
+supply at the release, and its gate capacitance pulled the slow bias node, so rst_b lagged rst by 40 to 60 us and
+the step reached -7 mV. The limiters now sit on the rail side, small (l=2), with l=2 diodes of their own.
+
+**Mirror ratios across bins.** A w=2 l=1.6 limiter on the w=2 l=8 hold master gave about 1.5 times its current
+instead of 5, and a 0.84 um pfet limiter gave a slower edge than a 0.64 um one. The release bias mirrors only from
+diodes of the same length, and every ratio was checked in simulation.
+
 **Leakage of short pfets.** A 0.15 um pfet leaks about 30 nA per um at ff_1v98_70c, so every logic device is
 0.25 um long or more.
 
