@@ -16,63 +16,114 @@ about 14 points with an untrimmed pixel-to-pixel spread of at most 2.5 points (1
 ```
 
 More light raises vpr, and the inverting differencing amplifier turns that into a fall of vdiff.
-An ON event is vdiff falling below von = vref - 60 mV, an OFF event vdiff rising above
-voff = vref + 60 mV. Each event sets a latch in the reset block, which closes the switch across C2
-for the hold time, set by ib_hold on a 45 fF ramp capacitor. The amplifier then sits in unity gain, and C1 stores the
-follower's level with the amplifier's offset (auto-zeroing), so vdiff answers only to the change of
-light since the last event. The blocks are hand-written SPICE under `cells/`, one block a file.
+An ON event is vdiff falling below von = vref - 53 mV, an OFF event vdiff rising above
+voff = vref + 53 mV. Each event sets a latch in the reset block, which closes the switch across C2
+for the hold time, set by ib_hold on a 45 fF ramp capacitor (210 to 285 us over the corners on the schematic,
+from the block runs in the design notes). The amplifier
+then sits in unity gain, and C1 stores the follower's level with the amplifier's offset (auto-zeroing), so
+vdiff answers only to the change of light since the last event. The switch closes fast and opens slowly
+(about 50 us/V on rst and rst_b), so that the amplifier takes back most of the switch's channel charge and the
+release step hardly depends on the supply (design notes, section Reset). The blocks are hand-written SPICE under
+`cells/`, one block a file. The core (differencing amplifier, capacitor array, reset switch, both comparators
+and their masters) is drawn by `layout/core.py`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run signoff/ibazo.toml` at the three corners of the specification: tt (1.8 V, 27 C),
-ss_1v62_0c and ff_1v98_70c. The mismatch rows use 30 fixed-seed samples at each corner.
+The figures below come from the last `make check` (CI's `bash .ci/run`, in a fresh clone), that is
+`signoff run signoff/ibazo.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss_1v62_0c,
+ff_1v98_70c, fs_1v62_0c (fs, 1.62 V, 0 C, low passives) and ff_1v62_70c (ff, 1.62 V, 70 C, low passives). Every
+pixel row simulates the photoreceptor, follower and reset from the schematic and the core from Magic's
+extraction of build/gds/core.gds. signoff's own table calls these rows "met on the schematic" because three of
+the four blocks are schematic; the run folder (build/signoff/ibazo/netlists/core.spice) holds the extracted core
+that they used. The sigma rows use 30 fixed-seed samples at each corner.
 
-| Row | Limit | tt | ss_1v62_0c | ff_1v98_70c |
-|---|---|---|---|---|
-| threshold_sigma_on, 100 pA, 30 samples | at most 2.5 points (stretch 1.5) | 0.88 | 0.95 | 0.85 |
-| threshold_sigma_off, 100 pA, 30 samples | at most 2.5 points (stretch 1.5) | 1.02 | 1.04 | 0.97 |
-| threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.4 / 13.7 | 14.9 / 14.7 | 12.0 / 12.3 |
-| threshold_off, 10 pA / 1 nA | 10 to 25 points | 15.0 / 14.1 | 16.5 / 15.1 | 13.2 / 12.5 |
-| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 25.0 | 25.3 | 24.9 |
-| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 24.3 | 24.8 | 24.1 |
-| idle_events, 10 pA for 20 ms | 0 events | 0 | 0 | 0 |
-| noise_vpr, 100 pA, estimate from .noise and kT/C | at most 1.0 mV | 0.56 | 0.50 | 0.65 |
-| static_power, 100 pA | at most 220 nW, at tt | 99.4 | | |
-| function_tt and function, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 0 | 0 |
-| photoreceptor_stability, worst of 10 pA to 1 nA | at most 20% | 2.2 | 1.4 | 3.3 |
-| amplifier_stability | at most 10% | 0 | 0 | 0 |
-| startup, latch forced set and cleared | 0 wrong | 0 | 0 | 0 |
-| model_error_on, model_error_off | at most 2 points | not built | | |
+| Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
+|---|---|---|---|---|---|---|
+| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 1.26 | 1.41 | 1.12 | 1.38 | 1.14 |
+| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 1.22 | 1.30 | 1.09 | 1.29 | 1.08 |
+| threshold_on, 10 pA / 1 nA | 10 to 25 points | 12.7 / 12.9 | 14.0 / 14.0 | 11.7 / 11.4 | 14.1 / 14.2 | 11.7 / 11.6 |
+| threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.8 / 13.2 | 15.3 / 14.3 | 12.3 / 11.5 | 15.1 / 14.4 | 12.6 / 11.8 |
+| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 16.4 | 16.6 | 16.6 | 15.5 | 16.4 |
+| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 16.5 | 16.8 | 16.5 | 15.4 | 16.4 |
+| idle_events, 10 pA for 20 ms | 0 events | 0 | 0 | 0 | 0 | 0 |
+| noise_vpr, 100 pA, estimate from .noise and kT/C | at most 1.0 mV | 0.55 | 0.49 | 0.63 | 0.55 | 0.63 |
+| static_power, 100 pA | at most 220 nW, at tt | 141.5 | | | | |
+| function_tt and function, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 0 | 0 | 0 | 0 |
+| photoreceptor_stability, worst of 10 pA to 1 nA | at most 20% | 2.2 | 1.5 | 3.0 | 3.2 | 3.0 |
+| amplifier_stability | at most 10% | 0 | 0 | 0 | 0 | 0 |
+| startup, latch forced set and cleared | 0 wrong | 0 | 0 | 0 | 0 | 0 |
+| model_error_on, model_error_off | at most 2 points | not built | | | | |
 
-Both stretch latency rows are missed, by about 5 us, and the model rows wait for the model. The full
-list of open items, with their reasons, is `signoff/pending`; signoff prints it on every run.
+The locked sigma rows carry no corners key, so signoff runs their samples at tt alone. The rows
+threshold_sigma_on_corners and threshold_sigma_off_corners of signoff/ibazo.toml hold the same limits at all five
+corners, and the sigma figures above are theirs. On the schematic the sigma is lower, 0.86/0.84 points at tt and
+0.95/0.90 at fs_1v62_0c (30 samples, `signoff sim ... --schematic`, before the slow release). The model rows wait
+for the model. The full list of open items, with their reasons, is `signoff/pending`, and signoff prints it on
+every run.
+
+`signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS in the same CI run:
+
+| Check | Result |
+|---|---|
+| drc | 0 errors in KLayout's deck and in Magic's full rules |
+| lvs | netgen match against cells/core.spice |
+| pex | 389 fF of extracted wiring |
+| core_stability, extracted core alone, 10 mV step on vref in reset | 0% overshoot at all five corners (limit 10%) |
+| faults | the planted layout fault (one C1 unit left off the va strap) fails LVS |
+
+The benches' shortest runs at the four crossings of the specification's ranges that are not corners are in
+doc/corners.md, from `make crossings`. Every row was met there.
+
+## Core layout
+
+The core is 151.15 x 39.14 um (5916 um2). From left to right it holds the capacitor array, a channel with va
+and the reset switch, the differencing OTA with both bias masters along the bottom edge, a channel of risers for
+vdiff, the supplies and ib_cmp, and the two comparators stacked (OFF below, ON above).
+
+![core layout](doc/core_layout.png)
+
+| Part | How it is matched |
+|---|---|
+| capacitor array | 6 x 6 units of 4 x 4 um cap_mim_m3_1 at one pitch of 5.8 um. C2 sits at one of the four centre places and the 15 C1 units fill the rest of the inner 4 x 4, so the C1 centroid is 0.047 pitch from the array's centre. The outer ring of 20 dummies has both plates on vss. Top plates (va) are joined on metal4, bottom plates are on metal3 (vsf for C1, vdiff for C2). |
+| OTA input pairs | a common-centroid quad, each device two fingers in ABBA over two rows |
+| OTA mirrors | interdigitated rows with a dummy finger at each end, one nwell for each OTA's pfets |
+| reset switch | beside va, with the va diffusions drawn at the schematic's areas (nfet 0.168 um2, pfet 0.232 um2) so that their leakages cancel |
+
+va carries 30 fF of extracted wiring (16.5 fF of it to vsf, in parallel with C1) and vdiff 34 fF, from
+`signoff extract signoff/core.toml core`, which puts the extracted C1/C2 ratio at about 14.97.
 
 ## Use
 
     make sim CORNER=tt                  # ramps and steps at 10 pA, 100 pA and 1 nA: thresholds, latencies
     make mc CORNER=ss_1v62_0c SEED=7    # 30-sample mismatch run of the ramps at 100 pA: mean and sigma
+    make layout extract                 # draw the core, extract and match it, rerun the ramps at 100 pA on it
+    make picture                        # doc/core_layout.png from the GDS
+    make crossings                      # shortest benches at the crossings, outside CI: doc/corners.md
     make check                          # the test command: pytest, then signoff run on every configuration
 
+build/gds/core.gds is built from layout/core.py by every target that needs it and is never committed.
 `make check` is what CI runs (`.ci/run`). It needs:
 
 | Tool | Use |
 |---|---|
 | ngspice | every bench |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that fails is listed in `signoff/pending` |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | the extractor and its tests (`make check` installs missing packages) |
-| the SKY130 kit under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1 |
+| Magic and netgen | DRC, extraction and LVS of the core, run by signoff |
+| Python 3.11 with numpy, scipy, matplotlib, pytest, klayout | the extractor and its tests, the layout script (`make check` installs missing packages) |
+| the SKY130 kit under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1 and the DRC decks |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE file a block; pixel.spice wires the four blocks |
-| benches/ | ngspice decks, one a bench, and the fixture that the pixel benches share |
-| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts |
-| tests/ | extractor tests; tests/cases holds synthetic raw files written by tests/cases/make_cases.py |
-| signoff/ | the signoff configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| layout/ | core.py, the klayout.db script of the drawn core, and picture.py for its PNG |
+| benches/ | ngspice decks, one a bench, and the includes that they share (fixture, photodiode, references, prime, reference step) |
+| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, and the crossings report |
+| tests/ | extractor tests; tests/cases holds synthetic raw files written by tests/cases/make_cases.py; tests/faults holds the planted faults |
+| signoff/ | the pixel and core configurations, the locked limits and the list of open items |
+| crossings/ | the configuration of `make crossings`, outside signoff/ so that CI does not run it |
+| doc/ | design review, design notes, the crossings table and the layout picture |
 
 ## Bias and references
 
@@ -84,17 +135,17 @@ outside the pixel. The references come from bench sources through 100 kOhm each.
 | ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |
 | ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |
 | ib_amp | 2 nA pushed in | nfet master, 1:5 amplifier tail |
-| ib_cmp | 1 nA pushed in | nfet master, 1:2 into each comparator tail |
-| ib_hold | 0.5 nA pushed in | nfet master, 1:1 hold ramp |
+| ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |
+| ib_hold | 0.2 nA pushed in | nfet master, 1:1 hold ramp, and 0.2 nA into each of the two release limiters |
 | vref | 0.90 V | amplifier reference and reset level |
-| von, voff | vref - 60 mV, vref + 60 mV | comparator thresholds |
+| von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |
 
 The bench photodiode is 40 fF in parallel with the photocurrent and a dark current of 1 fA at 27 C
 that doubles every 8 C.
 
 ## Simulator settings
 
-`signoff/ibazo.toml` sets these ngspice options for every bench:
+`signoff/ibazo.toml` and `signoff/core.toml` set these ngspice options for every bench:
 
 | Option | Value | Reason |
 |---|---|---|
