@@ -10,7 +10,8 @@ Xcaps vsf va vdiff vss caparray
 
 * reset switch, nfet minimum size
 XMresetn va rst vdiff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.1218 pd=1.64 ps=1.42
-* pfet width for equal overlap injection; va diffusions sized for equal junction leakage at 70 C
+* pfet width for equal overlap injection
+* va diffusions sized for equal junction leakage at 70 C
 XMresetp va rst_b vdiff vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * comparators

@@ -35,7 +35,8 @@ XMactive_p active idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 a
 XMrst_b_on rst_b on_latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst_b_off rst_b off_latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst_p rst idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* The release runs at about 50 us/V on 0.2 nA each way, so that the amplifier takes back the switch's charge while it still conducts.
+* The release runs at about 50 us/V on 0.2 nA each way,
+* so that the amplifier takes back the switch's charge while it still conducts.
 * Each starver sits on the rail side, so that no precharged node steps rst or rst_b.
 XMrst_n rst idle rst_starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst_starve rst_starve release_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -59,7 +60,8 @@ XMdischarge ramp active sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 
 * restore through about 0.3 uA, so done falls some 100 ns after the latches have cleared
 XMrestore ramp active restore_limit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrestore_limit restore_limit vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* detector, three inverters, the first long; the slow ramp costs only a short shoot-through
+* detector, three inverters, the first long
+* The slow ramp costs only a short shoot-through.
 XMdetect_n detect ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdetect_p detect ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdone_b_n done_b detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
