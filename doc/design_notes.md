@@ -110,6 +110,12 @@ An ON event whose threshold was crossed just before the top of the ramp arrives 
 sample failed. Polarity is now judged by the sign of the contrast change since the last reset, and a synthetic
 case with such a late event is among the extractor tests.
 
+**First ramp event short at 10 pA.** The prime's return edge (30 points in 0.2 ms) ran far faster than the
+photoreceptor's slow pole at 10 pA (about 140 us), so the reset of the prime's ON event stored a level about
+2 points short of the settled one, and the first judged ON event read low (ramps at tt and 10 pA: 11.65 points
+against 13.26 for the others). The prime's edges now last 0.2 ms plus 20 slow time constants, and the ON events
+read 12.88 to 13.17 points in the same run.
+
 **Latch state after the operating point.** The operating point can leave the reset latch between the rails. Every
 pixel bench starts it cleared with an .ic, and the startup bench forces each state instead.
 
