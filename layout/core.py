@@ -27,6 +27,7 @@ PINS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 # nm on the 5 nm grid
 CONTACT = 290
 STEP = 330
+BREAK = 270  # difftap.3 between two diffusion islands
 ENDCAP = 130
 STRIP = 130  # half width of a met1 strip, which holds a via
 BUS = 160  # half height of a met2 bus
@@ -111,15 +112,18 @@ class Frame:
         rect(self.cell, name, self.x + x1, self.at(y1), self.x + x2, self.at(y2))
 
 
-def region_widths(finger_w):
+def region_widths(finger_w, diffusions=()):
     """290 for each region, but 330 between fingers of two widths: poly.7 wants 250 of the wider
-    finger's diffusion past its gate, and poly.4 keeps the narrower finger's poly 75 from the step."""
+    finger's diffusion past its gate, and poly.4 keeps the narrower finger's poly 75 from the step.
+    A region split between two islands holds a contact region on each side of the break."""
     count = len(finger_w)
-    return [STEP if 0 < j < count and finger_w[j - 1] != finger_w[j] else CONTACT for j in range(count + 1)]
+    split = [isinstance(net, tuple) for net in diffusions] or [False] * (count + 1)
+    return [2 * CONTACT + BREAK if split[j] else STEP if 0 < j < count and finger_w[j - 1] != finger_w[j]
+            else CONTACT for j in range(count + 1)]
 
 
-def row_length(l, finger_w):
-    return len(finger_w) * l + sum(region_widths(finger_w))
+def row_length(l, finger_w, diffusions=()):
+    return len(finger_w) * l + sum(region_widths(finger_w, diffusions))
 
 
 def footprint(draw):
@@ -140,6 +144,9 @@ def mosfet_row(cell, x, y, kind, w, l, gates, diffusions, reach=None, lines=None
                contacts=None, pads=None, exits=None, targets=None):
     """One diffusion strip, a poly finger per gate net and a contact region per diffusion net.
 
+    A diffusion given as a pair of nets breaks the strip there into two islands, the first net
+    ending the island on the left and the second starting the one on the right.
+
     w: one width, or one per finger. reach: {net: y of its met2 bus}, reached by met1 strips with a via.
     lines: {net: y} where met1 strips end with no via, to meet a facing row's. tap: the rail net of a tap
     strip on the rail side. contacts: region widths. pads: {finger: local x of its gate contact}.
@@ -152,7 +159,7 @@ def mosfet_row(cell, x, y, kind, w, l, gates, diffusions, reach=None, lines=None
     assert len(diffusions) == count + 1
     finger_w = list(w) if isinstance(w, (list, tuple)) else [w] * count
     top = max(finger_w)
-    widths = contacts or region_widths(finger_w)
+    widths = contacts or region_widths(finger_w, diffusions)
     steps = [j for j in range(1, count) if finger_w[j - 1] != finger_w[j]]
     left = [0]
     for width in widths[:-1]:
@@ -161,6 +168,8 @@ def mosfet_row(cell, x, y, kind, w, l, gates, diffusions, reach=None, lines=None
     middle = [left[j] + widths[j] // 2 for j in range(count + 1)]
     edge = [0] + [left[j] + (250 if finger_w[j - 1] > finger_w[j] else widths[j] - 250) if j in steps else middle[j]
                   for j in range(1, count)]
+    edge = [(left[j] + CONTACT, left[j] + widths[j] - CONTACT) if isinstance(diffusions[j], tuple) else (at, at)
+            for j, at in enumerate(edge)]
     length = left[-1] + widths[-1]
     implant, tap_implant = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
     strips = {}
@@ -175,16 +184,25 @@ def mosfet_row(cell, x, y, kind, w, l, gates, diffusions, reach=None, lines=None
         strips.setdefault(net, []).append(x + at)
 
     for i in range(count):
-        frame.rect("diff", edge[i] if i else 0, 0, edge[i + 1] if i < count - 1 else length, finger_w[i])
+        frame.rect("diff", edge[i][1] if i else 0, 0, edge[i + 1][0] if i < count - 1 else length, finger_w[i])
     frame.rect(implant, -125, -125, length + 125, top + 125)
 
-    for j, net in enumerate(diffusions):
-        height = min(finger_w[i] for i in (j - 1, j) if 0 <= i < count)
+    def side(j, right):
+        """Centre and net of region j next to finger j (right) or finger j - 1."""
+        if isinstance(diffusions[j], tuple):
+            return (left[j] + widths[j] - CONTACT // 2 if right else left[j] + CONTACT // 2), diffusions[j][right]
+        return middle[j], diffusions[j]
+
+    columns = [(j, right) for j, net in enumerate(diffusions)
+               for right in ((0, 1) if isinstance(net, tuple) else (None,))]
+    for j, right in columns:
+        centre, net = side(j, right)
+        neighbours = (j - 1, j) if right is None else (j - 1 + right,)
+        height = min(finger_w[i] for i in neighbours if 0 <= i < count)
         rows = fit(40, height - 40, 170, 170)
         low, high = rows[0], rows[-1] + 170
         li_low, li_high = low - 80, high + 80
         li_low = min(li_low, li_high - 340)  # li.6 area
-        centre = middle[j]
         for row in rows:
             frame.rect("licon", centre - 85, row, centre + 85, row + 170)
         if net in reach or net in lines:
@@ -225,11 +243,11 @@ def mosfet_row(cell, x, y, kind, w, l, gates, diffusions, reach=None, lines=None
                 strip(net, at, top + 230)
             else:
                 # dummy: the gate joins the outer region of its own net in li
-                options = [j for j in (i, i + 1) if diffusions[j] == net]
+                options = [side(j, j == i)[0] for j in (i, i + 1) if side(j, j == i)[1] == net]
                 assert options, f"gate {i} ({net}) has no way out"
-                j = 0 if i == 0 and 0 in options else options[-1]
-                frame.rect("li1", middle[j] - 85, top - 100, middle[j] + 85, top + 540)
-                frame.rect("li1", min(at, middle[j]) - 85, top + 210, max(at, middle[j]) + 85, top + 540)
+                centre = options[0] if i == 0 else options[-1]
+                frame.rect("li1", centre - 85, top - 100, centre + 85, top + 540)
+                frame.rect("li1", min(at, centre) - 85, top + 210, max(at, centre) + 85, top + 540)
     frame.rect("npc", min(places) - 185, top + 190, max(places) + 185, top + 560)
 
     rail = None
@@ -275,27 +293,16 @@ def rail_to(cell, y, x1, x2):
     rect(cell, "met1", x1, y - 145, x2, y + 145)
 
 
-def mirror_row(rail, devices):
-    """Devices [(drain, gate, size)] on one rail, a dummy at each end: gates, diffusions, widths.
-
-    Fingers go in pairs that share a drain. Two devices of equal finger count interleave their
-    pairs ABBA..., so from four fingers each they share a centroid.
-    """
-    pairs = []
-    for drain, gate, size in devices:
-        fingers = size["fingers"]
-        assert fingers % 2 == 0, "devices sharing a row need an even finger count"
-        pairs.append([(drain, gate, size["w"] // fingers)] * (fingers // 2))
-    if len(pairs) == 2 and len(pairs[0]) == len(pairs[1]):
-        order = [pairs[(k + 1) // 2 % 2].pop() for k in range(2 * len(pairs[0]))]
-    else:
-        order = [pair for device in pairs for pair in device]
-    gates, diffusions, widths = [rail], [rail, rail], []
-    for drain, gate, width in order:
-        gates += [gate, gate]
-        diffusions += [drain, rail]
-        widths += [width, width]
-    return gates + [rail], diffusions + [rail], [widths[0]] + widths + [widths[-1]]
+def mirror_row(rail, outer, inner):
+    """Two devices (drain, gate, size) of two fingers each on one rail, dummy A B B A dummy:
+    gates, diffusions, widths. B's fingers share a drain; each A finger has its own, on an island
+    with the dummy beside it."""
+    (outer_drain, outer_gate, outer_size), (inner_drain, inner_gate, inner_size) = outer, inner
+    assert outer_size["fingers"] == inner_size["fingers"] == 2, "the row interleaves two fingers of each device"
+    outer_w, inner_w = outer_size["w"] // 2, inner_size["w"] // 2
+    gates = [rail, outer_gate, inner_gate, inner_gate, outer_gate, rail]
+    diffusions = [rail, rail, (outer_drain, rail), inner_drain, (rail, outer_drain), rail, rail]
+    return gates, diffusions, [outer_w, outer_w, inner_w, inner_w, outer_w, outer_w]
 
 
 def unit_row(rail, drain, gate, units):
@@ -322,19 +329,18 @@ def draw_ota(cell, x, y, sizes):
     assert pair["fingers"] % 2 == 0, "the quad takes half of each input device's fingers in each row"
     pair_w, pair_l = pair["w"] // pair["fingers"], pair["l"]
     tail_gates, tail_diffusions = unit_row("vss", "tail", "nbias", tail["units"])
-    # cross on the left and out on the right in every row keeps their wires short
-    mirror = [("cross", "cross", sink_diode), ("out", "cross", sink)]
-    mirror_gates, mirror_diffusions, mirror_w = mirror_row("vss", mirror)
-    right_gates, right_diffusions, right_w = mirror_row("vdd", [("cross", "right", source), ("right", "right", load)])
-    left_gates, left_diffusions, left_w = mirror_row("vdd", [("left", "left", load), ("out", "left", source)])
+    mirror_gates, mirror_diffusions, mirror_w = mirror_row("vss", ("cross", "cross", sink_diode),
+                                                           ("out", "cross", sink))
+    right_gates, right_diffusions, right_w = mirror_row("vdd", ("cross", "right", source), ("right", "right", load))
+    left_gates, left_diffusions, left_w = mirror_row("vdd", ("left", "left", load), ("out", "left", source))
     first_gates, first_diffusions = pair_row(("left", "inp"), ("right", "inn"), pair["fingers"])
     second_gates, second_diffusions = pair_row(("right", "inn"), ("left", "inp"), pair["fingers"])
     mirror_top, load_top_w = max(mirror_w), max(left_w)
 
     lengths = {
         "tail": row_length(tail["l"], [tail["w"]] * len(tail_gates)),
-        "mirror": row_length(sink["l"], mirror_w),
-        "load": max(row_length(load["l"], left_w), row_length(load["l"], right_w)),
+        "mirror": row_length(sink["l"], mirror_w, mirror_diffusions),
+        "load": max(row_length(load["l"], left_w, left_diffusions), row_length(load["l"], right_w, right_diffusions)),
         "pair": row_length(pair_l, [pair_w] * len(first_gates)),
     }
     widest = max(lengths.values())

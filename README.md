@@ -67,7 +67,7 @@ every run.
 |---|---|
 | drc | 0 errors in KLayout's deck and in Magic's full rules |
 | lvs | netgen match against cells/core.spice |
-| pex | 389 fF of extracted wiring |
+| pex | 413 fF of extracted wiring |
 | core_stability, extracted core alone, 10 mV step on vref in reset | 0% overshoot at all five corners (limit 10%) |
 | faults | the planted layout fault (one C1 unit left off the va strap) fails LVS |
 
@@ -86,7 +86,7 @@ vdiff, the supplies and ib_cmp, and the two comparators stacked (OFF below, ON a
 |---|---|
 | capacitor array | 6 x 6 units of 4 x 4 um cap_mim_m3_1 at one pitch of 5.8 um. C2 sits at one of the four centre places and the 15 C1 units fill the rest of the inner 4 x 4, so the C1 centroid is 0.047 pitch from the array's centre. The outer ring of 20 dummies has both plates on vss. Top plates (va) are joined on metal4, bottom plates are on metal3 (vsf for C1, vdiff for C2). |
 | OTA input pairs | a common-centroid quad, each device two fingers in ABBA over two rows |
-| OTA mirrors | interdigitated rows with a dummy finger at each end, one nwell for each OTA's pfets |
+| OTA mirrors | interdigitated, two fingers of 1 um per device in three diffusion islands (dummy A, B B, A dummy), with the end dummies on the rail; one nwell for each OTA's pfets |
 | reset switch | beside va, with the va diffusions drawn at the schematic's areas (nfet 0.168 um2, pfet 0.232 um2) so that their leakages cancel |
 
 va carries 30 fF of extracted wiring (16.5 fF of it to vsf, in parallel with C1) and vdiff 34 fF, from
