@@ -39,12 +39,12 @@ that they used. The sigma rows use 30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|---|
-| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 1.26 | 1.41 | 1.12 | 1.38 | 1.14 |
-| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 1.22 | 1.30 | 1.09 | 1.29 | 1.08 |
-| threshold_on, 10 pA / 1 nA | 10 to 25 points | 12.7 / 12.9 | 14.0 / 14.0 | 11.7 / 11.4 | 14.1 / 14.2 | 11.7 / 11.6 |
-| threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.8 / 13.2 | 15.3 / 14.3 | 12.3 / 11.5 | 15.1 / 14.4 | 12.6 / 11.8 |
-| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 16.4 | 16.6 | 16.6 | 15.5 | 16.4 |
-| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 16.5 | 16.8 | 16.5 | 15.4 | 16.4 |
+| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.91 | 1.01 | 0.83 | 1.05 | 0.87 |
+| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.86 | 0.95 | 0.75 | 0.93 | 0.73 |
+| threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.1 / 12.9 | 14.3 / 14.1 | 12.2 / 11.5 | 14.5 / 14.3 | 12.2 / 11.6 |
+| threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.8 / 13.3 | 15.3 / 14.4 | 12.4 / 11.6 | 15.1 / 14.5 | 12.7 / 11.9 |
+| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.6 | 17.7 | 16.4 | 17.4 |
+| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.8 | 17.6 | 16.3 | 17.4 |
 | idle_events, 10 pA for 20 ms | 0 events | 0 | 0 | 0 | 0 | 0 |
 | noise_vpr, 100 pA, estimate from .noise and kT/C | at most 1.0 mV | 0.55 | 0.49 | 0.63 | 0.55 | 0.63 |
 | static_power, 100 pA | at most 220 nW, at tt | 141.5 | | | | |
@@ -56,7 +56,7 @@ that they used. The sigma rows use 30 fixed-seed samples at each corner.
 
 The locked sigma rows carry no corners key, so signoff runs their samples at tt alone. The rows
 threshold_sigma_on_corners and threshold_sigma_off_corners of signoff/ibazo.toml hold the same limits at all five
-corners, and the sigma figures above are theirs. On the schematic the sigma is lower, 0.86/0.84 points at tt and
+corners, and the sigma figures above are theirs. On the schematic the sigma was 0.86/0.84 points at tt and
 0.95/0.90 at fs_1v62_0c (30 samples, `signoff sim ... --schematic`, before the slow release). The model rows wait
 for the model. The full list of open items, with their reasons, is `signoff/pending`, and signoff prints it on
 every run.
