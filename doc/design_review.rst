@@ -115,8 +115,9 @@ were read. Two crossings became corners: fs at 1.62 V and 0 C, and ff at 1.62 V 
      - serious
      - The ON/OFF difference came from the amplifier's offset in reset (its output nfet at 0.9 V drain against
        its diode's 0.4 V), removed with a 4% narrower output nfet. A W/L 1 feedback nfet keeps the slope within
-       4.4% from 10 pA to 1 nA. The switch's release step still depends on the supply, which leaves ON up to
-       about 1.9 points below OFF at 1.62 V.
+       4.4% from 10 pA to 1 nA. The switch now opens slowly, so its release step hardly depends on the supply.
+       ON and OFF now differ by at most 0.4 points at 1 nA and 1.0 point at 10 pA (ss_1v62_0c), and every mean
+       lies between 11.5 and 15.3 points on the extracted core (CI run).
      - threshold_on and threshold_off at all five corners, fs_1v62_0c and ff_1v62_70c among them.
    * - 13
      - Latency is set by the comparators. At 1 nA and tt vdiff crosses von about 8 us after a 2x step and the ON
