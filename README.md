@@ -57,8 +57,9 @@ that they used. The sigma rows use 30 fixed-seed samples at each corner.
 The locked sigma rows carry no corners key, so signoff runs their samples at tt alone. The rows
 threshold_sigma_on_corners and threshold_sigma_off_corners of signoff/ibazo.toml hold the same limits at all five
 corners, and the sigma figures above are theirs. On the schematic the sigma was 0.86/0.84 points at tt and
-0.95/0.90 at fs_1v62_0c (30 samples, `signoff sim ... --schematic`, before the slow release). The model rows wait
-for the model. The full list of open items, with their reasons, is `signoff/pending`, and signoff prints it on
+0.95/0.90 at fs_1v62_0c (30 samples, `signoff sim ... --schematic`, before the slow release). A 30-sample sigma
+is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same seed gives other
+samples on the schematic and on the extraction. The model rows wait for the model. The full list of open items, with their reasons, is `signoff/pending`, and signoff prints it on
 every run.
 
 `signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS in the same CI run:

@@ -116,6 +116,15 @@ photoreceptor's slow pole at 10 pA (about 140 us), so the reset of the prime's O
 against 13.26 for the others). The prime's edges now last 0.2 ms plus 20 slow time constants, and the ON events
 read 12.88 to 13.17 points in the same run.
 
+**Sigma compared across netlists.** The first drawn core read 1.1 to 1.4 points of threshold sigma against 0.8
+to 0.9 on the schematic, with the same seeds. The kit draws one offset per transistor in netlist order, and the
+extraction has 115 transistors in Magic's order against 63 in the schematic, so one seed gives unrelated samples on
+the two, and two 30-sample sigmas of equal truth lie within 0.69 to 1.45 of each other (95%). Removing every
+extracted coupling capacitor left the sigma unchanged, and 100-sample runs of the core alone gave the amplifier's
+offset in reset as 2.29 mV extracted against 2.85 mV on the schematic. A real part of about 10% remains: the kit
+scales each device's offset by 0.035 * 7 / w + 0.965, so splitting a 2 um device into two 1 um fingers raises its
+offset by about 11%. Compare netlists with paired draws or 100 samples, not with one 30-sample pair.
+
 **Latch state after the operating point.** The operating point can leave the reset latch between the rails. Every
 pixel bench starts it cleared with an .ic, and the startup bench forces each state instead.
 
