@@ -34,12 +34,12 @@ extract: corner $(GDS)
 
 # Each block's shortest bench once at the crossings that are not corners, outside CI
 crossings: $(GDS)
-	@for crossing in $(CROSSINGS); do \
+	@status=0; for crossing in $(CROSSINGS); do \
 	    signoff sim crossings/crossings.toml ramps steps idle noise stability amp_stability startup \
-	        --corner $$crossing --samples 0 --out build/crossings/$$crossing || exit 1; \
-	done
-	$(PYTHON) -m ibazo.corners build/crossings $(CROSSINGS) > build/crossings/corners.md
-	mv build/crossings/corners.md doc/corners.md
+	        --corner $$crossing --samples 0 --out build/crossings/$$crossing || status=1; \
+	done; \
+	$(PYTHON) -m ibazo.corners build/crossings $(CROSSINGS) > build/crossings/corners.md && \
+	mv build/crossings/corners.md doc/corners.md && exit $$status
 
 check: packages test $(GDS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -7,7 +7,8 @@ ibazo steps: no event on 5% steps, right events and latency on 20% and 2x steps
 
 * timing
 .param t_first = {t_primed}
-.param spacing = {0.4m + 12 * tau_slow}
+* each step outlasts the hold (up to about 300 us), the slow release and the latency
+.param spacing = {1m + 12 * tau_slow}
 .param edge = 1u
 .param t_stop = {t_first + 12 * spacing}
 

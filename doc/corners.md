@@ -6,12 +6,12 @@ with the core's layout key set, so the core is the extracted one where the row s
 
 | Crossing | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| ss_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 13.97 | points | ss_1v98_0c iph=1e-09 | met on the schematic |
-| ss_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 13.84 | points | ss_1v98_0c iph=1e-09 | met on the schematic |
-| ss_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 16.77 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
-| ss_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 16.78 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
-| ss_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 16.77 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
-| ss_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 16.78 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 13.85 | points | ss_1v98_0c iph=1e-11 | met on the schematic |
+| ss_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 13.92 | points | ss_1v98_0c iph=1e-09 | met on the schematic |
+| ss_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 17.93 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
+| ss_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 17.85 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
+| ss_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 17.93 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 17.85 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
 | ss_1v98_0c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | ss_1v98_0c iph=1e-11 | met on the schematic |
 | ss_1v98_0c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.4878 | mV | ss_1v98_0c iph=1e-10 | met on the schematic |
 | ss_1v98_0c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | ss_1v98_0c iph=1e-11 | met on the schematic |
@@ -19,12 +19,12 @@ with the core's layout key set, so the core is the extracted one where the row s
 | ss_1v98_0c | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 1.4807 | % | ss_1v98_0c iph=1e-09 | met on the schematic |
 | ss_1v98_0c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0 | % | ss_1v98_0c | met on the schematic |
 | ss_1v98_0c | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | ss_1v98_0c iph=1e-10 reset_init=0 | met on the schematic |
-| sf_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.35 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 11.91 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 16.96 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 17.22 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 16.96 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
-| sf_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 17.22 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| sf_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.44 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 12 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 18.01 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 18.24 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 18.01 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| sf_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 18.24 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
 | sf_1v62_70c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | sf_1v62_70c iph=1e-11 | met on the schematic |
 | sf_1v62_70c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.58903 | mV | sf_1v62_70c iph=1e-10 | met on the schematic |
 | sf_1v62_70c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | sf_1v62_70c iph=1e-11 | met on the schematic |
@@ -32,25 +32,25 @@ with the core's layout key set, so the core is the extracted one where the row s
 | sf_1v62_70c | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 1.9833 | % | sf_1v62_70c iph=1e-09 | met on the schematic |
 | sf_1v62_70c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0 | % | sf_1v62_70c | met on the schematic |
 | sf_1v62_70c | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | sf_1v62_70c iph=1e-10 reset_init=0 | met on the schematic |
-| ss_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.25 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 11.95 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 16.44 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 16.68 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 16.44 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
-| ss_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 16.68 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.33 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 12.03 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 17.45 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 17.65 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 17.45 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 17.65 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
 | ss_1v62_70c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | ss_1v62_70c iph=1e-11 | met on the schematic |
 | ss_1v62_70c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.63006 | mV | ss_1v62_70c iph=1e-10 | met on the schematic |
 | ss_1v62_70c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | ss_1v62_70c iph=1e-11 | met on the schematic |
 | ss_1v62_70c | wrong responses to the step set, every corner | at most 0 | 0 | events | ss_1v62_70c iph=1e-11 | met on the schematic |
 | ss_1v62_70c | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 3.1785 | % | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0 | % | ss_1v62_70c | met on the schematic |
+| ss_1v62_70c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0.0010044 | % | ss_1v62_70c | met on the schematic |
 | ss_1v62_70c | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | ss_1v62_70c iph=1e-10 reset_init=0 | met on the schematic |
-| ff_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 14.05 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 13.88 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 16.6 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 16.56 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 16.6 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
-| ff_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 16.56 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ff_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 14.26 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 14.28 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 17.76 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 17.63 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 17.76 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ff_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 17.63 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
 | ff_1v98_0c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | ff_1v98_0c iph=1e-11 | met on the schematic |
 | ff_1v98_0c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.4857 | mV | ff_1v98_0c iph=1e-10 | met on the schematic |
 | ff_1v98_0c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | ff_1v98_0c iph=1e-11 | met on the schematic |

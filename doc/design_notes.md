@@ -125,6 +125,12 @@ offset in reset as 2.29 mV extracted against 2.85 mV on the schematic. A real pa
 scales each device's offset by 0.035 * 7 / w + 0.965, so splitting a 2 um device into two 1 um fingers raises its
 offset by about 11%. Compare netlists with paired draws or 100 samples, not with one 30-sample pair.
 
+**Steps inside the refractory time at 1 nA.** The steps bench spaced its steps by 0.4 ms plus 12 slow time
+constants, set for the first cut's 110 us hold. With the 210 to 285 us hold and the slow release, a -20% step at
+1 nA came 0.42 ms after the previous event's step, while the pixel was still in reset, and gave no event (ff at
+1.98 V and 0 C with high passives, `make crossings`). The pixel behaved as designed, since an event in the hold
+is lost. The steps are now 1 ms plus 12 slow time constants apart, and that crossing gives no wrong response.
+
 **Latch state after the operating point.** The operating point can leave the reset latch between the rails. Every
 pixel bench starts it cleared with an .ic, and the startup bench forces each state instead.
 
