@@ -10,13 +10,9 @@ Iib_amp vdd ib_amp 2n
 Iib_cmp vdd ib_cmp 1n
 Iib_hold vdd ib_hold 0.2n
 
-* references through 100 kOhm
+* reference through 100 kOhm
 Vvref vref_source 0 {vref}
 Rvref vref_source vref 100k
-Vvon von_source 0 {vref - window_on}
-Rvon von_source von 100k
-Vvoff voff_source 0 {vref + window_off}
-Rvoff voff_source voff 100k
 
 Xpixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_hold vdd 0 pixel
 Con on 0 10f

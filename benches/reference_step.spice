@@ -6,13 +6,9 @@
 .param t_step=200u
 .param t_stop=400u
 
-* references through 100 kOhm
+* reference through 100 kOhm, with a small step
 Vvref vref_source 0 PWL(0 {vref} {t_step} {vref} {t_step + edge} {vref + step})
 Rvref vref_source vref 100k
-Vvon von_source 0 {vref - window_on}
-Rvon von_source von 100k
-Vvoff voff_source 0 {vref + window_off}
-Rvoff voff_source voff 100k
 Iib_amp vdd ib_amp 2n
 Iib_cmp vdd ib_cmp 1n
 

@@ -22,7 +22,7 @@ Xoff voff vdiff off_raw ib_cmp vdd vss comparator
 XMampm0 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMampm1 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator master, one tail unit for 1:10: 2 nA tails took 16 us of the latency
+* comparator master, one tail unit for 1:10, since 2 nA tails took 16 us of the latency
 XMcmpm0 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends core
