@@ -7,7 +7,7 @@ CROSSINGS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for 
 PACKAGES := numpy scipy matplotlib pytest klayout
 GDS := build/gds/core.gds
 
-.PHONY: sim mc layout extract picture crossings check test packages corner
+.PHONY: sim mc layout extract picture crossings curves datasheet check test packages corner
 
 # Each row keeps its own photocurrents. A sweep of every row over all three would judge
 # the 1 nA latency rows at 10 pA.
@@ -40,6 +40,15 @@ crossings: $(GDS)
 	done; \
 	$(PYTHON) -m ibazo.corners build/crossings $(CROSSINGS) > build/crossings/corners.md && \
 	mv build/crossings/corners.md doc/corners.md && exit $$status
+
+# The datasheet's sweep, outside CI: build/curves/ and its record.md
+curves: $(GDS)
+	$(PYTHON) -m ibazo.curves --out build/curves
+
+# doc/datasheet.md and its plots, from the last make check and make curves
+datasheet: packages
+	$(PYTHON) -m ibazo.plots build/curves doc
+	$(PYTHON) -m ibazo.datasheet --signoff build/signoff --curves build/curves --out doc/datasheet.md
 
 check: packages test $(GDS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -8,7 +8,8 @@ Iib_pr ib_pr 0 10n
 Iib_sf vdd ib_sf 1n
 Iib_amp vdd ib_amp 2n
 Iib_cmp vdd ib_cmp 1n
-Iib_hold vdd ib_hold 0.2n
+.param ib_hold=0.2n
+Iib_hold vdd ib_hold {ib_hold}
 
 * reference through 100 kOhm
 Vvref vref_source 0 {vref}

@@ -25,6 +25,9 @@ let circuit_mv = onoise_total * 1e3
 ac dec 50 1 1meg
 let shot_psd = 2 * 1.602177e-19 * op1.iphoto * mag(v(vpr))^2
 let shot_cumulative = integ(shot_psd)
+* spectrum at vpr with the shot noise, V^2/Hz
+let vpr_psd = noise1.onoise_spectrum^2 + real(shot_psd)
+wrdata vpr_noise.txt vpr_psd
 let shot_mv = 1e3 * sqrt(shot_cumulative[length(shot_cumulative) - 1])
 * single slow pole 1/(2 pi z0 Cc) with Cc = 40 fF
 let z0 = mag(v(vpr)[0])

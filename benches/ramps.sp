@@ -6,7 +6,7 @@ ibazo ramps: ON and OFF thresholds on slow exponential photocurrent ramps
 .include benches/prime.spice
 
 * timing
-.param rate = {2000 * min(5, sqrt(iph / 10p))}
+.include benches/ramp_rate.spice
 .param span = 50
 .param t_ramp = {t_primed}
 .param t_top = {t_ramp + span / rate}

@@ -36,7 +36,8 @@ in the design as built; the last column names the bench or test that covers each
      - serious
      - 5 nA in the follower and a 10 nA amplifier tail (tau about 9 us), and a hold of at least 60 us at its
        shortest corner. The benches print the residue.
-     - ramps and steps benches (residue figures); model rows once the model exists.
+     - ramps and steps benches (residue figures); the model bench carries the residue of its own reset run
+       (under 0.1 mV at every corner) into model_error_on and model_error_off.
    * - 4
      - Bias table and power budget disagreed: 20 nA into a 1:10 photoreceptor master made the pixel draw about
        550 nW against 220 nW.
@@ -129,14 +130,16 @@ were read. Two crossings became corners: fs at 1.62 V and 0 C, and ff at 1.62 V 
      - The function rows see the nominal pixel only. With a mean of 16.9 points and a sigma of 1 point, a pixel
        1.3 sigma high misses a +20% step at fs, 1.62 V, 0 C.
      - moderate
-     - The model predicts the share of an array that misses a 20% step or fires on a 5% step at each corner.
-     - model bench and datasheet (not built yet, listed in signoff/pending).
+     - The model predicts the share of an array that misses a 20% step or fires on a 5% step at each corner,
+       from its mean thresholds at 10 pA, 100 pA and 1 nA and its sigma. The largest is 0.002% (missing, at
+       fs_1v62_0c); no corner fires on a 5% step.
+     - model bench (share_missing_20_percent, share_firing_5_percent) and the datasheet.
    * - 15
      - The hold sets the refractory period, the event pulse width and the highest event rate, and none of them is
        documented.
      - minor
-     - The datasheet states the hold against ib_hold and corner.
-     - datasheet (not built yet, listed in signoff/pending).
+     - The datasheet states the hold and the highest event rate against ib_hold and corner.
+     - ``make curves`` and the datasheet.
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -160,7 +163,12 @@ between the parts.
      - serious
      - Circuit faults go into the blocks that stay schematic, or patch the layout script and the schematic
        together, and each must fail a row through its figure.
-     - the faults check of signoff/ibazo.toml (circuit faults not built yet, listed in signoff/pending).
+     - the faults check of signoff/ibazo.toml: Cc returned to vss (photoreceptor_stability), the photoreceptor
+       load's W and L swapped (static_power), the hold detector one inverter short (startup). Cc on vss also
+       moves the model's noise: at tt the spectrum at vpr integrates to 1.15 mV against 0.53 mV, so the model's
+       noise at vdiff goes from 6.0 to 13.0 mV and its noise event rate from 1.2e-10 to 72 events/s a pixel
+       (the model bench's block runs at tt on a patched copy; the model bench itself stops there, because the
+       noise deck's single-pole check of the shot noise fails, 0.48 mV against 0.26 mV).
    * - 17
      - With the layout key, ``make sim`` needs build/gds/core.gds, which is never committed, so it fails in a
        fresh clone.
@@ -172,7 +180,8 @@ between the parts.
        being negative fails.
      - moderate
      - The model bench prints the largest absolute difference under the row's name.
-     - model_error_on and model_error_off (not built yet, listed in signoff/pending).
+     - model_error_on and model_error_off; the signed differences are printed as difference_on_* and
+       difference_off_*.
    * - 19
      - Threshold sigma was judged at three of five corners.
      - moderate
@@ -183,7 +192,7 @@ between the parts.
        ``signoff sim``.
      - moderate
      - The datasheet reads only the sign-off runs' folders and a recorded ``make curves`` sweep.
-     - ``make datasheet`` (not built yet, listed in signoff/pending).
+     - ``make datasheet`` after ``make check`` and ``make curves``.
    * - 21
      - The core's own configuration would simulate at ngspice's default options, and reltol 1e-3 is about 0.9 mV
        on vdiff.

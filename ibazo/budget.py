@@ -1,0 +1,102 @@
+"""python -m ibazo.budget --corner NAME: the threshold spread at 100 pA, term by term."""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tomllib
+
+from ibazo import blocks, model
+
+LIMITS = "signoff/ibazo.limits.toml"
+CONFIGURATION = "signoff/ibazo.toml"
+LAYOUT = "build/gds/core.gds"
+SIGMA_LIMIT = 2.5
+
+
+class BudgetError(Exception):
+    pass
+
+
+def known_corners(root):
+    with open(os.path.join(root, LIMITS), "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def simulate(root, corner):
+    """The model's block runs at one corner, through signoff; returns their folder."""
+    if not os.path.isfile(os.path.join(root, LAYOUT)):
+        result = subprocess.run(["make", "-s", LAYOUT], cwd=root)
+        if result.returncode != 0:
+            raise BudgetError(f"make {LAYOUT} failed")
+    out = os.path.join("build", "budget", corner)
+    command = ["signoff", "sim", CONFIGURATION, "model_blocks", "--corner", corner, "--samples", "0", "--out", out]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    folder = os.path.join(root, out, "spec", "model_blocks", corner)
+    if result.returncode != 0:
+        raise BudgetError(f"{' '.join(command)} failed: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+    return folder
+
+
+def load(folder):
+    path = os.path.join(folder, "blocks.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except OSError:
+        raise BudgetError(f"{path} does not exist") from None
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{path} is not JSON: {error}") from None
+
+
+def table(figures, corner):
+    out, spread = blocks.predictions(figures)
+    variance_on = spread.total_on_mv**2
+    variance_off = spread.total_off_mv**2
+    lines = [
+        f"Threshold spread at 100 pA, {corner}, from the model's block runs ({out['mv_per_point']:.3f} mV at vdiff a point)",
+        "",
+        "| Term | ON mV | ON points | ON share | OFF mV | OFF points | OFF share |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for term in spread.terms:
+        share_on = 100 * term.on_mv**2 / variance_on if variance_on else 0.0
+        share_off = 100 * term.off_mv**2 / variance_off if variance_off else 0.0
+        lines.append(
+            f"| {term.name} | {term.on_mv:.3f} | {spread.points(term.on_mv):.3f} | {share_on:.1f}% "
+            f"| {term.off_mv:.3f} | {spread.points(term.off_mv):.3f} | {share_off:.1f}% |"
+        )
+    lines.append(
+        f"| total | {spread.total_on_mv:.3f} | {spread.sigma_on:.3f} | 100% "
+        f"| {spread.total_off_mv:.3f} | {spread.sigma_off:.3f} | 100% |"
+    )
+    lines += [
+        "",
+        f"Specification: sigma at most {SIGMA_LIMIT} points; the model gives {spread.sigma_on:.2f} (ON) and {spread.sigma_off:.2f} (OFF).",
+    ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ibazo.budget")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--run", help="a model bench's run folder with blocks.json, in place of new block runs")
+    arguments = parser.parse_args(argv)
+    root = os.getcwd()
+    corners = known_corners(root)
+    if arguments.corner not in corners:
+        print(f"budget: error: unknown corner '{arguments.corner}'; known corners: {', '.join(corners)}", file=sys.stderr)
+        return 2
+    try:
+        folder = arguments.run or simulate(root, arguments.corner)
+        lines = table(load(folder), arguments.corner)
+    except (BudgetError, model.ModelError) as error:
+        print(f"budget: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

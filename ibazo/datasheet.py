@@ -1,0 +1,583 @@
+"""doc/datasheet.md from the sign-off runs' own folders and the curves of `make curves`."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import textwrap
+import tomllib
+
+from ibazo import curves
+
+LIMITS = "signoff/ibazo.limits.toml"
+CONFIG = "signoff/ibazo.toml"
+CORE_LIMITS = "signoff/core.limits.toml"
+PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png", "core_layout.png")
+WIDTH = 116
+DESIGN_HOLD = 2e-10
+
+EXTRACTED = "extracted core"
+SCHEMATIC = "schematic"
+MODEL = "model"
+
+# name, label, simulated netlist, parameter that picks the value (else the worst), digits
+RESULTS = [
+    ("threshold_sigma_on_corners", "ON threshold sigma, 100 pA, 30 samples", EXTRACTED, None, 2),
+    ("threshold_sigma_off_corners", "OFF threshold sigma, 100 pA, 30 samples", EXTRACTED, None, 2),
+    ("threshold_on", "ON threshold, 10 pA", EXTRACTED, "iph=1e-11", 1),
+    ("threshold_on", "ON threshold, 1 nA", EXTRACTED, "iph=1e-09", 1),
+    ("threshold_off", "OFF threshold, 10 pA", EXTRACTED, "iph=1e-11", 1),
+    ("threshold_off", "OFF threshold, 1 nA", EXTRACTED, "iph=1e-09", 1),
+    ("latency_on_2x", "ON latency, 2x step at 1 nA", EXTRACTED, None, 1),
+    ("latency_off_2x", "OFF latency, 2x step at 1 nA", EXTRACTED, None, 1),
+    ("idle_events", "events in 20 ms at 10 pA", EXTRACTED, None, 0),
+    ("static_power", "static power, 100 pA", EXTRACTED, None, 1),
+    ("function", "wrong responses to the step set, worst of 10 pA, 100 pA, 1 nA", EXTRACTED, None, 0),
+    ("startup", "wrong behaviours after power-up, worst of both latch states", EXTRACTED, None, 0),
+    ("amplifier_stability", "amplifier overshoot in its reset loop", EXTRACTED, None, 1),
+    ("noise_vpr", "noise at vpr, 1 Hz to 1 MHz, 100 pA", SCHEMATIC, None, 2),
+    ("photoreceptor_stability", "photoreceptor overshoot, worst of 10 pA, 100 pA, 1 nA", SCHEMATIC, None, 1),
+    ("model_error_on", "model ON threshold against the transistors, worst of 10 pA, 100 pA, 1 nA", MODEL, None, 2),
+    ("model_error_off", "model OFF threshold against the transistors, worst of 10 pA, 100 pA, 1 nA", MODEL, None, 2),
+]
+
+CURRENTS = (("10pA", "10 pA"), ("100pA", "100 pA"), ("1nA", "1 nA"))
+KINDS = ("model", "transistor", "difference")
+POLARITIES = ("on", "off")
+MODEL_FIGURES = [
+    "error_on_points",
+    "error_off_points",
+    "sigma_on_points",
+    "sigma_off_points",
+    "share_missing_20_percent",
+    "share_firing_5_percent",
+    "noise_vdiff_mv",
+    "noise_event_rate_per_s",
+    "mv_per_point",
+] + [f"{kind}_{polarity}_{current}_points" for kind in KINDS for polarity in POLARITIES for current, _ in CURRENTS]
+BIAS_PORTS = ("ib_pr", "ib_sf", "ib_amp", "ib_cmp", "ib_hold", "vref", "von, voff")
+BIAS_HEADER = "| Port | Bench value | Master and ratio |"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def need(path, what="file"):
+    if not os.path.exists(path):
+        raise DatasheetError(f"no {what} at {path}")
+    return path
+
+
+def read_json(path):
+    with open(need(path)) as handle:
+        try:
+            return json.load(handle)
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{path} is not JSON: {error.msg} at line {error.lineno}") from None
+
+
+def read_toml(path):
+    with open(need(path), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def signoff_run(folder, name):
+    """The report of a sign-off run; `signoff sim` leaves no report.json."""
+    need(folder, "sign-off folder")
+    path = os.path.join(folder, "report.json")
+    if not os.path.exists(path):
+        raise DatasheetError(f"{folder} has no report.json, so it is no sign-off run (signoff sim leaves none)")
+    report = read_json(path)
+    if report.get("name") != name:
+        raise DatasheetError(f"{path} is the report of {report.get('name')!r}, not of {name}")
+    if "spec" not in report.get("checks", {}):
+        raise DatasheetError(f"{path} has no spec check")
+    return report
+
+
+def read_values(path):
+    """Values of values.csv as {row: [(corner, parameters, value)]}."""
+    with open(need(path), newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path} has no row, where and value columns")
+        values = {}
+        for line, entry in enumerate(reader, start=2):
+            where = entry["where"].split(",")[0].split()
+            if not where:
+                raise DatasheetError(f"{path} line {line}: no corner in '{entry['where']}'")
+            try:
+                value = float(entry["value"])
+            except ValueError:
+                raise DatasheetError(f"{path} line {line}: {entry['row']} has no number ('{entry['value']}')") from None
+            values.setdefault(entry["row"], []).append((where[0], set(where[1:]), value))
+    return values
+
+
+def read_table(path):
+    """Rows of a signoff table.md as {about: {limit, unit, status}}."""
+    with open(need(path)) as handle:
+        lines = [line.strip() for line in handle if line.strip().startswith("|")]
+    if len(lines) < 3 or not lines[0].startswith("| Row | Limit |"):
+        raise DatasheetError(f"{path} is not a signoff table")
+    rows = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 8:
+            raise DatasheetError(f"{path}: a row without eight cells: {line[:60]}")
+        rows[cells[0]] = {"limit": cells[1], "unit": cells[3], "status": cells[7]}
+    return rows
+
+
+def read_figures(path):
+    with open(need(path)) as handle:
+        text = handle.read()
+    found = {}
+    for name, value in curves.FIGURE_LINE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def spec_rows(*paths):
+    rows = {}
+    for path in paths:
+        for row in read_toml(path).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def item_status(report, name):
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            if item["status"] == "pass":
+                return "met"
+            return "pending" if item.get("pending") else "missed"
+    raise DatasheetError(f"the sign-off report has no row {name}")
+
+
+def corner_values(values, name, corner_names, pick, source):
+    found = values.get(name)
+    if not found:
+        raise DatasheetError(f"{source} has no row {name}")
+    result = {}
+    for corner in corner_names:
+        chosen = [value for where, given, value in found if where == corner and (pick is None or pick in given)]
+        if not chosen:
+            raise DatasheetError(f"{source} has no {name} at {corner}" + (f" {pick}" if pick else ""))
+        result[corner] = max(chosen)
+    return result
+
+
+def model_runs(folder, corner_names):
+    runs = {}
+    for corner in corner_names:
+        path = os.path.join(folder, "spec", "model", corner, "command.log")
+        if not os.path.exists(path):
+            raise DatasheetError(f"no model run at {path} (the sign-off run has no model bench at {corner})")
+        figures = read_figures(path)
+        missing = [name for name in MODEL_FIGURES if name not in figures or not math.isfinite(figures[name])]
+        if missing:
+            more = f" and {len(missing) - 1} more model figures" if len(missing) > 1 else ""
+            raise DatasheetError(f"{path} has no finite {missing[0]}{more}")
+        runs[corner] = figures
+    return runs
+
+
+def bias_table(path):
+    """Bench values and masters of README.md's bias table, by port."""
+    with open(need(path)) as handle:
+        lines = [line.strip() for line in handle]
+    if BIAS_HEADER not in lines:
+        raise DatasheetError(f"{path} has no bias table ({BIAS_HEADER})")
+    table = {}
+    for line in lines[lines.index(BIAS_HEADER) + 2 :]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 3:
+            table[cells[0]] = (cells[1], cells[2])
+    missing = [port for port in BIAS_PORTS if port not in table]
+    if missing:
+        raise DatasheetError(f"{path}'s bias table has no port {', '.join(missing)}")
+    return table
+
+
+def record_commit(path):
+    with open(need(path)) as handle:
+        match = re.search(r"at commit (.+?)\. ", handle.read())
+    return match.group(1) if match else "unknown"
+
+
+def span(rows, column):
+    values = [row[column] for row in rows]
+    return min(values), max(values)
+
+
+def format_current(amperes):
+    for scale, unit in ((1e-9, "nA"), (1e-12, "pA")):
+        if amperes >= scale:
+            return f"{amperes / scale:g} {unit}"
+    return f"{amperes:g} A"
+
+
+def paragraph(*parts):
+    return textwrap.fill(" ".join(parts), WIDTH, break_long_words=False, break_on_hyphens=False).splitlines() + [""]
+
+
+def table_lines(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows] + [""]
+
+
+class Inputs:
+    def __init__(self, signoff, curves_folder, readme, with_model):
+        self.corner_table = read_toml(LIMITS)["corner"]
+        self.corners = [corner["name"] for corner in self.corner_table]
+        self.rows = spec_rows(LIMITS, CONFIG)
+        self.core_rows = spec_rows(CORE_LIMITS)
+        self.pixel_folder = os.path.join(signoff, "ibazo")
+        self.core_folder = os.path.join(signoff, "core")
+        self.report = signoff_run(self.pixel_folder, "ibazo")
+        self.core_report = signoff_run(self.core_folder, "core")
+        self.values_path = os.path.join(self.pixel_folder, "spec", "values.csv")
+        self.values = read_values(self.values_path)
+        self.table = read_table(os.path.join(self.pixel_folder, "spec", "table.md"))
+        need(os.path.join(self.pixel_folder, "netlists", "core.spice"), "extracted core netlist")
+        self.core_values_path = os.path.join(self.core_folder, "spec", "values.csv")
+        self.core_values = read_values(self.core_values_path)
+        self.with_model = with_model
+        self.models = model_runs(self.pixel_folder, self.corners) if with_model else {}
+        self.readme = readme
+        self.bias = bias_table(readme)
+        self.area = self.core_report.get("figures", {}).get("core.area_um2")
+        if self.area is None:
+            raise DatasheetError(f"{self.core_folder}/report.json has no figure core.area_um2")
+        self.curves_folder = curves_folder
+        try:
+            self.thresholds = self.curve("thresholds.csv", ["iph_a", "threshold_on", "threshold_off"])
+            self.latency = self.curve("latency.csv", ["iph_a", "latency_on_2x_us", "latency_off_2x_us", "wrong_events"])
+            self.hold = self.curve("hold.csv", ["ib_hold_a", "hold_us", "pulse_us", "latency_2x_us", "max_rate_per_s"])
+            self.curve("noise.csv", ["frequency_hz", "vpr_psd_v2_per_hz"])
+            curves.load(curves_folder, "waveforms.csv", ["time_us", "contrast_points", "vdiff_v", "rst_v", "on_v"])
+        except curves.CurvesError as error:
+            raise DatasheetError(str(error)) from None
+        self.commit = record_commit(os.path.join(curves_folder, "record.md"))
+
+    def curve(self, name, numbers):
+        return curves.load(self.curves_folder, name, numbers, self.corners)
+
+    def pixel(self, name, pick=None, corners=None):
+        return corner_values(self.values, name, corners or self.corners, pick, self.values_path)
+
+
+def header(inputs):
+    report, core = inputs.report, inputs.core_report
+    model = " and the model bench's spec/model/CORNER/command.log" if inputs.with_model else ""
+    lines = ["# ibazo datasheet", ""]
+    lines += paragraph(
+        "Generated by `make datasheet` (ibazo/datasheet.py, with the plots of ibazo/plots.py); do not edit by hand.",
+        f"Inputs: the sign-off run in {inputs.pixel_folder} (report.json, verdict {report.get('verdict')} from signoff",
+        f"{report.get('version')}; spec/values.csv, spec/table.md{model}), the sign-off run in {inputs.core_folder}",
+        f"(report.json, verdict {core.get('verdict')}; spec/values.csv), the sweep of `make curves` in",
+        f"{inputs.curves_folder} (record.md, commit {inputs.commit}) and the bias table of {inputs.readme}.",
+    )
+    if not inputs.with_model:
+        lines += ["**Development run with --no-model: the model's figures are left out, and this is not the datasheet.**", ""]
+    return lines
+
+
+def design():
+    lines = ["## Design", ""]
+    lines += paragraph(
+        "ibazo is one pixel of an event-based vision sensor, an asynchronous temporal-contrast front end on SKY130 at",
+        "1.8 V. It watches the logarithm of its photocurrent and fires an ON or OFF event each time that logarithm has",
+        "moved by a threshold since the last event. Contrast is counted in points, 100 times the change in ln",
+        "photocurrent.",
+    )
+    lines += paragraph(
+        "The photoreceptor (an nfet in feedback from the photodiode, a common-source gain stage, Cc and Cout) holds the",
+        "photodiode at a nearly constant voltage, and its output vpr follows the logarithm of the photocurrent. A source",
+        "follower buffers vpr onto vsf. The differencing amplifier, an OTA with C1 (15 MIM units) from vsf to its",
+        "inverting input and C2 (one unit) in its feedback, turns the change of vsf since the last reset into vdiff,",
+        "amplified by about C1/C2 and inverted, so that more light lowers vdiff. The ON comparator fires when vdiff falls",
+        "below von, the OFF comparator when it rises above voff. Either sets a latch in the reset block, which drives the",
+        "event output and closes the switch across C2 for the hold time that ib_hold sets. The amplifier then sits in",
+        "unity gain, and C1 stores the level of vsf with the amplifier's offset (auto-zeroing), so the next event counts",
+        "from there. The switch opens slowly, so that the amplifier takes back most of the switch's channel charge.",
+        "The core (amplifier, capacitor array, switch, both comparators and their bias masters) is drawn; the",
+        "photoreceptor, the follower and the reset block are simulated from their schematics.",
+    )
+    return lines
+
+
+def pins(inputs):
+    vdd = sorted({corner["vdd"] for corner in inputs.corner_table})
+    lines = ["## Pins and biases", ""]
+    lines += paragraph(
+        "Biases enter as bench currents into diode-connected masters, since the array's bias generator lies outside the",
+        "pixel. The references come from bench sources through 100 kOhm each. The bench photodiode is 40 fF in parallel",
+        "with the photocurrent and a dark current of 1 fA at 27 C that doubles every 8 C. The bench values below are",
+        f"those of the bias table in {inputs.readme}.",
+    )
+    rows = [
+        ["vdd, vss", "supply", f"{vdd[0]:g} to {vdd[-1]:g} V", "one supply, vss on the substrate"],
+        ["pd", "in and out", "photodiode cathode", "photoreceptor input"],
+    ]
+    rows += [[port, "in", *inputs.bias[port]] for port in BIAS_PORTS]
+    rows.append(["on, off", "out", "pulses to the supply, 10 fF load", "events, active high, one hold long"])
+    return lines + table_lines(["Port", "Direction", "Bench value", "Use"], rows)
+
+
+def results(inputs):
+    table = inputs.table
+    met = sum(1 for row in table.values() if row["status"].startswith("met on the schematic"))
+    lines = ["## Results at the five corners", ""]
+    lines += paragraph(
+        f"The figures come from the sign-off run of {CONFIG} ({inputs.values_path}). Rows marked extracted core",
+        "simulate the extraction of the drawn core (netlists/core.spice in the run folder) with the schematic",
+        "photoreceptor, follower and reset; rows marked schematic simulate the schematic photoreceptor and follower",
+        "alone; rows marked model compare the model with the transistors. signoff's own table calls",
+        f"{met} of its {len(table)} rows \"met on the schematic\", since three of the four blocks have no layout. The",
+        "sigma rows use 30 fixed-seed samples at each corner; they are the rows threshold_sigma_on_corners and",
+        f"threshold_sigma_off_corners of {CONFIG}, since the locked sigma rows run at tt alone.",
+    )
+    corner_rows = [
+        [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", "typical")]
+        for corner in inputs.corner_table
+    ]
+    lines += table_lines(["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"], corner_rows)
+    rows = []
+    for name, label, netlist, pick, digits in RESULTS:
+        if netlist == MODEL and not inputs.with_model:
+            continue
+        if name not in inputs.rows:
+            raise DatasheetError(f"{CONFIG} and {LIMITS} have no row {name}")
+        row = inputs.rows[name]
+        about = row.get("about", name)
+        if about not in table:
+            raise DatasheetError(f"the sign-off table has no row '{about}' ({name})")
+        found = inputs.pixel(name, pick, row.get("corners"))
+        cells = [f"{found[corner]:.{digits}f}" if corner in found else "" for corner in inputs.corners]
+        limit = table[about]["limit"]
+        status = item_status(inputs.report, name)
+        stretch = inputs.rows.get(f"{name}_stretch")
+        if stretch and "max" in stretch:
+            limit += f" (stretch {stretch['max']:g})"
+            # report.json holds no item for a stretch row, so its status comes from the table
+            if stretch["about"] not in table:
+                raise DatasheetError(f"the sign-off table has no row '{stretch['about']}' ({stretch['name']})")
+            if not table[stretch["about"]]["status"].startswith("met"):
+                status += ", stretch missed"
+        rows.append([label, limit, table[about]["unit"], netlist, *cells, status])
+    lines += table_lines(["Row", "Limit", "Unit", "Simulated", *inputs.corners, "Status"], rows)
+
+    name = "core_stability"
+    core = inputs.core_rows[name]
+    found = corner_values(inputs.core_values, name, inputs.corners, None, inputs.core_values_path)
+    lines += paragraph(f"The drawn core alone, from the sign-off run of signoff/core.toml ({inputs.core_folder}):")
+    row = [core["about"], f"at most {core['max']:g}", core.get("unit", ""), "extracted core alone"]
+    row += [f"{found[corner]:.1f}" for corner in inputs.corners] + [item_status(inputs.core_report, name)]
+    return lines + table_lines(["Row", "Limit", "Unit", "Simulated", *inputs.corners, "Status"], [row])
+
+
+def spread(inputs):
+    sigma_on = inputs.pixel("threshold_sigma_on_corners")
+    sigma_off = inputs.pixel("threshold_sigma_off_corners")
+    lines = ["## Threshold spread", ""]
+    lines += paragraph(
+        "The model bench of the sign-off run predicts each corner's spread over a full array from its block runs and",
+        "the kit's mismatch. The same run measured the spread on 30 samples of the pixel with the extracted core at",
+        "100 pA. Thirty samples estimate sigma to about 13%.",
+    )
+    rows = []
+    for corner in inputs.corners:
+        model = inputs.models[corner]
+        rows.append(
+            [corner]
+            + [f"{value:.2f}" for value in (model["sigma_on_points"], sigma_on[corner])]
+            + [f"{value:.2f}" for value in (model["sigma_off_points"], sigma_off[corner], model["mv_per_point"])]
+        )
+    header = ["Corner", "ON, model (points)", "ON, 30 samples (points)", "OFF, model (points)"]
+    header += ["OFF, 30 samples (points)", "mV at vdiff per point (model)"]
+    lines += table_lines(header, rows)
+    lines += paragraph(
+        "The model against the transistors at each corner, in points, both from the model bench of the sign-off run",
+        "(the transistor figures are its whole-pixel ramps on the extracted core):",
+    )
+    rows = []
+    for corner in inputs.corners:
+        model = inputs.models[corner]
+        for current, label in CURRENTS:
+            cells = [f"{model[f'{kind}_{polarity}_{current}_points']:.2f}" for polarity in POLARITIES for kind in KINDS]
+            rows.append([corner, label, *cells])
+    header = ["Corner", "Photocurrent"]
+    header += [f"{polarity.upper()}, {kind}" for polarity in POLARITIES for kind in ("model", "transistors", "difference")]
+    lines += table_lines(header, rows)
+    lines += ["## Share of an array that fails", ""]
+    lines += paragraph(
+        "From the model's mean and spread at each corner (model bench of the sign-off run), the share of the pixels",
+        "of an array that miss a 20% step or fire on a 5% step, in percent:",
+    )
+    shares = ("share_missing_20_percent", "share_firing_5_percent")
+    rows = [[corner] + [f"{inputs.models[corner][share]:.3g}" for share in shares] for corner in inputs.corners]
+    return lines + table_lines(["Corner", "Misses a 20% step (%)", "Fires on a 5% step (%)"], rows)
+
+
+def pivot(inputs, column):
+    rows = []
+    for level in sorted({row["ib_hold_a"] for row in inputs.hold}):
+        cells = []
+        for corner in inputs.corners:
+            chosen = [row[column] for row in inputs.hold if row["corner"] == corner and row["ib_hold_a"] == level]
+            if not chosen:
+                raise DatasheetError(f"hold.csv has no {column} at {corner} and ib_hold {level:g} A")
+            cells.append(f"{chosen[0]:.0f}")
+        design = " (design)" if math.isclose(level, DESIGN_HOLD) else ""
+        rows.append([f"{1e9 * level:g}{design}", *cells])
+    return table_lines(["ib_hold (nA)", *inputs.corners], rows)
+
+
+def hold(inputs):
+    design = [row for row in inputs.hold if math.isclose(row["ib_hold_a"], DESIGN_HOLD)]
+    if not design:
+        raise DatasheetError(f"hold.csv has no row at the design ib_hold of {1e9 * DESIGN_HOLD:g} nA")
+    low, high = span(design, "hold_us")
+    shorter = [row["hold_us"] - row["pulse_us"] for row in inputs.hold]
+    lines = ["## Hold time and event rate", ""]
+    lines += paragraph(
+        "The hold is the time that rst stays above half the supply after an event, and it is also the refractory",
+        "period. The largest event rate is one over the longest hold plus the longer 2x latency at 1 nA of the same",
+        "corner. Both come from `make curves` (ramps at 1 nA for the hold, steps at 1 nA and ib_hold 0.2 nA for the",
+        "latency), on the extracted core with the schematic reset block.",
+    )
+    lines += paragraph("Hold in us:") + pivot(inputs, "hold_us")
+    lines += paragraph("Largest event rate in events/s:") + pivot(inputs, "max_rate_per_s")
+    lines += paragraph(
+        f"At the design value of {1e9 * DESIGN_HOLD:g} nA the hold is {low:.0f} to {high:.0f} us over the corners.",
+        f"The event pulse is {min(shorter):.0f} to {max(shorter):.0f} us shorter than the hold: rst then falls slowly",
+        "to half the supply, at a rate that ib_hold also sets.",
+    )
+    if not inputs.with_model:
+        return lines
+    lines += paragraph(
+        "The model bench of the sign-off run turns the .noise spectrum into the noise at vdiff and a rate of threshold",
+        "crossings of Gaussian noise, the events that a pixel fires in constant light. The vpr figure is the noise row",
+        "of the same run, on the schematic photoreceptor and follower.",
+    )
+    noise_vpr = inputs.pixel("noise_vpr")
+    rows = []
+    for corner in inputs.corners:
+        model = inputs.models[corner]
+        rate = model["noise_event_rate_per_s"]
+        rows.append([corner, f"{noise_vpr[corner]:.2f}", f"{model['noise_vdiff_mv']:.2f}", f"{rate:.3g}"])
+    header = ["Corner", "Noise at vpr (mV, schematic)", "Noise at vdiff (mV, model)"]
+    header.append("Noise event rate (events/s, model)")
+    return lines + table_lines(header, rows)
+
+
+def layout(inputs):
+    lines = ["## Core layout", ""]
+    lines += paragraph(
+        f"The drawn core is {inputs.area:.0f} um2 (core.area_um2 of {inputs.core_folder}/report.json). Its checks in",
+        "the same run:",
+    )
+    rows = []
+    for check in ("drc", "lvs", "pex", "faults"):
+        found = inputs.core_report["checks"].get(check)
+        if not found or not found.get("items"):
+            raise DatasheetError(f"{inputs.core_folder}/report.json has no {check} check")
+        text = "; ".join(f"{item['status']}: {item['text']}" for item in found["items"])
+        rows.append([check, text.replace("|", "/")])
+    lines += table_lines(["Check", "Result"], rows)
+    lines += ["![core layout](core_layout.png)", ""]
+    return lines + paragraph("The picture comes from `make picture`, from the GDS that layout/core.py draws.")
+
+
+def curve_section(inputs):
+    on_low, on_high = span(inputs.thresholds, "threshold_on")
+    off_low, off_high = span(inputs.thresholds, "threshold_off")
+    currents = sorted({row["iph_a"] for row in inputs.thresholds})
+    lowest, highest = format_current(currents[0]), format_current(currents[-1])
+
+    def worst(current):
+        chosen = [row for row in inputs.latency if row["iph_a"] == current]
+        return max(max(row["latency_on_2x_us"], row["latency_off_2x_us"]) for row in chosen)
+
+    wrong = [row for row in inputs.latency if row["wrong_events"] > 0]
+    lines = ["## Curves", ""]
+    lines += paragraph(
+        f"The curves come from `make curves` ({inputs.curves_folder}/record.md), single runs at each corner with no",
+        "mismatch, on the extracted core with the schematic photoreceptor, follower and reset unless a plot says",
+        "otherwise.",
+    )
+    lines += paragraph(
+        f"From {lowest} to {highest} the mean ON threshold stays between {on_low:.1f} and {on_high:.1f} points and",
+        f"the OFF threshold between {off_low:.1f} and {off_high:.1f} points over the five corners.",
+    )
+    lines += ["![thresholds](thresholds.png)", ""]
+    if wrong:
+        where = ", ".join(
+            f"{row['corner']} at {format_current(row['iph_a'])} ({row['wrong_events']:.0f})" for row in wrong
+        )
+        judged = f"The step set of the same runs gave wrong responses at {where}; the function rows judge 10 pA to 1 nA."
+    else:
+        judged = "The step set of the same runs gave no wrong response at any corner and photocurrent."
+    lines += paragraph(
+        f"The 2x latency, worst of ON and OFF over the corners, is {worst(currents[0]):.0f} us at {lowest} and",
+        f"{worst(currents[-1]):.1f} us at {highest}, since the photoreceptor's slow pole scales with the photocurrent.",
+        judged,
+    )
+    lines += ["![latency](latency.png)", ""]
+    lines += paragraph(
+        f"One ON event at {curves.WAVEFORM_CORNER} and {format_current(curves.WAVEFORM_PHOTOCURRENT)} after a 2x step,",
+        "from the steps run of the same sweep on the extracted core: vdiff falls until the ON comparator trips, on and",
+        "rst rise, the amplifier pulls vdiff back to its reset level, and rst falls slowly at the end of the hold.",
+    )
+    lines += ["![event](event.png)", ""]
+    lines += paragraph(
+        f"The noise spectrum at vpr at {format_current(curves.NOISE_PHOTOCURRENT)}, from the noise bench of the same",
+        "sweep on the schematic photoreceptor and follower, with the photodiode's shot noise added:",
+    )
+    return lines + ["![noise](noise.png)", ""]
+
+
+def document(signoff, curves_folder, out, readme="README.md", with_model=True):
+    inputs = Inputs(signoff, curves_folder, readme, with_model)
+    here = os.path.dirname(out) or "."
+    for plot in PLOTS:
+        need(os.path.join(here, plot), "plot")
+    lines = header(inputs) + design() + pins(inputs) + results(inputs)
+    if with_model:
+        lines += spread(inputs)
+    lines += hold(inputs) + layout(inputs) + curve_section(inputs)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ibazo.datasheet")
+    parser.add_argument("--signoff", default="build/signoff", help="folder of the sign-off runs ibazo and core")
+    parser.add_argument("--curves", default="build/curves")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--no-model", action="store_true", help="development only: leave the model's figures out")
+    arguments = parser.parse_args(argv)
+    try:
+        text = document(arguments.signoff, arguments.curves, arguments.out, arguments.readme, not arguments.no_model)
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w") as handle:
+        handle.write(text)
+    print(f"datasheet: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

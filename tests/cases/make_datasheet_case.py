@@ -1,0 +1,207 @@
+"""Writes the synthetic sign-off runs and curves under tests/cases/datasheet/. Run from the project root:
+python3 tests/cases/make_datasheet_case.py. The files there are its output."""
+
+import csv
+import json
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
+CURRENTS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]
+HOLD_CURRENTS = [1e-10, 2e-10, 5e-10, 1e-9]
+MODEL_CURRENTS = ("10pA", "100pA", "1nA")
+
+
+def spec_rows(*names):
+    rows = {}
+    for name in names:
+        with open(ROOT / "signoff" / name, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def pixel_values():
+    values = []
+    for index, corner in enumerate(CORNERS):
+        step = 0.1 * index
+        values += [
+            ("threshold_sigma_on_corners", f"{corner} iph=1e-10, sigma of 30 samples", 0.90 + 0.1 * step, "points"),
+            ("threshold_sigma_off_corners", f"{corner} iph=1e-10, sigma of 30 samples", 0.80 + 0.1 * step, "points"),
+            ("threshold_on", f"{corner} iph=1e-11", 13.0 + step, "points"),
+            ("threshold_on", f"{corner} iph=1e-09", 12.0 + step, "points"),
+            ("threshold_off", f"{corner} iph=1e-11", 14.0 + step, "points"),
+            ("threshold_off", f"{corner} iph=1e-09", 13.0 + step, "points"),
+            ("latency_on_2x", f"{corner} iph=1e-09", 17.0 + step, "us"),
+            ("latency_off_2x", f"{corner} iph=1e-09", 17.5 + step, "us"),
+            ("idle_events", f"{corner} iph=1e-11", 0.0, "events"),
+            ("noise_vpr", f"{corner} iph=1e-10", 0.50 + 0.1 * step, "mV"),
+            ("amplifier_stability", corner, 0.0, "%"),
+            ("model_error_on", corner, 0.5 + step, "points"),
+            ("model_error_off", corner, 0.6 + step, "points"),
+        ]
+        for current in ("1e-11", "1e-10", "1e-09"):
+            values.append(("function", f"{corner} iph={current}", 0.0, "events"))
+        for current, overshoot in (("1e-11", 0.01), ("1e-10", 0.02), ("1e-09", 2.2 + step)):
+            values.append(("photoreceptor_stability", f"{corner} iph={current}", overshoot, "%"))
+        for state in (0, 1):
+            values.append(("startup", f"{corner} iph=1e-10 reset_init={state}", 0.0, "events"))
+    values.append(("static_power", "tt iph=1e-10", 141.5, "nW"))
+    return values
+
+
+def write_values(path, values, netlist):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        for row, where, value, unit in values:
+            writer.writerow([row, where, round(value, 6), unit, netlist])
+
+
+def write_table(path, rows, values):
+    names = []
+    for row, _, _, _ in values:
+        if row not in names:
+            names.append(row)
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        found = [value for entry, _, value, _ in values if entry == name]
+        for row, status in ((rows[name], "met on the schematic"), (rows.get(f"{name}_stretch"), "met on the schematic (stretch)")):
+            if row:
+                lines.append(
+                    f"| {row['about']} | {limit_text(row)} | {max(found):g} | {row.get('unit', '')} | tt | {min(found):g}"
+                    f" | {max(found):g} | {status} |"
+                )
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_report(path, name, items, figures, checks=None):
+    report = {
+        "version": "test",
+        "name": name,
+        "verdict": "PASS",
+        "figures": figures,
+        "checks": {"spec": {"status": "pass", "items": [{"name": item, "status": "pass", "text": "synthetic"} for item in items]}},
+    }
+    report["checks"].update(checks or {})
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report, indent=1) + "\n")
+
+
+def model_log(index):
+    step = 0.1 * index
+    figures = {
+        "error_on_points": 0.5 + step,
+        "error_off_points": 0.6 + step,
+        "sigma_on_points": 0.95 + 0.1 * step,
+        "sigma_off_points": 0.85 + 0.1 * step,
+        "share_missing_20_percent": 0.001 * (index + 1),
+        "share_firing_5_percent": 0.0,
+        "noise_vdiff_mv": 2.0,
+        "noise_event_rate_per_s": 0.01,
+        "mv_per_point": 4.0 + step,
+    }
+    for polarity, base in (("on", 13.0), ("off", 14.0)):
+        for current in MODEL_CURRENTS:
+            figures[f"transistor_{polarity}_{current}_points"] = base + step
+            figures[f"model_{polarity}_{current}_points"] = base + step + 0.3
+            figures[f"difference_{polarity}_{current}_points"] = 0.3
+    lines = ["model bench, synthetic, written by tests/cases/make_datasheet_case.py"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_csv(path, names, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(names)
+        writer.writerows(rows)
+
+
+def curves(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    thresholds, latency, hold, noise = [], [], [], []
+    latencies = dict(zip(CURRENTS, (2000.0, 200.0, 40.0, 17.5, 10.0)))
+    for index, corner in enumerate(CORNERS):
+        step = 0.1 * index
+        for current in CURRENTS:
+            on = 12.5 if corner == "tt" and current == 1e-12 else 13.0 + step
+            thresholds.append([corner, repr(current), on, 14.0 + step, 3, 3, -0.8, "runs/x"])
+            latency.append([corner, repr(current), latencies[current], latencies[current], 40.0, 40.0, 0, "runs/x"])
+        for current in HOLD_CURRENTS:
+            held = round(300.0 * 2e-10 / current + 10 * index, 3)
+            rate = 1.0 / (1e-6 * (held + 17.5))
+            hold.append([corner, repr(current), "1e-09", held, held, held, held - 30, 3, 17.5, f"{rate:.6g}", "runs/x"])
+        for frequency, density in ((1.0, 1e-10), (1e3, 1e-12), (1e6, 1e-16)):
+            noise.append([corner, frequency, density, "runs/x"])
+    write_csv(folder / "thresholds.csv", ["corner", "iph_a", "threshold_on", "threshold_off", "events_on", "events_off", "residue_mv", "run"], thresholds)
+    write_csv(
+        folder / "latency.csv",
+        ["corner", "iph_a", "latency_on_2x_us", "latency_off_2x_us", "latency_on_20_us", "latency_off_20_us", "wrong_events", "run"],
+        latency,
+    )
+    write_csv(
+        folder / "hold.csv",
+        ["corner", "ib_hold_a", "iph_a", "hold_us", "hold_min_us", "hold_max_us", "pulse_us", "events", "latency_2x_us", "max_rate_per_s", "run"],
+        hold,
+    )
+    write_csv(folder / "noise.csv", ["corner", "frequency_hz", "vpr_psd_v2_per_hz", "run"], noise)
+    write_csv(
+        folder / "waveforms.csv",
+        ["time_us", "contrast_points", "vdiff_v", "vref_v", "rst_v", "on_v", "run"],
+        [[-10, 0, 0.9, 0.9, 0, 0, "runs/x"], [0, 69.3, 0.85, 0.9, 0, 0, "runs/x"], [20, 69.3, 0.9, 0.9, 1.8, 1.8, "runs/x"]],
+    )
+    (folder / "record.md").write_text("# make curves\n\nWritten by `make curves` (ibazo/curves.py) at commit abc1234. Every run is synthetic.\n")
+
+
+def main(folder=HERE / "datasheet"):
+    folder = Path(folder)
+    rows = spec_rows("ibazo.limits.toml", "ibazo.toml")
+    values = pixel_values()
+    pixel = folder / "signoff" / "ibazo"
+    write_values(pixel / "spec" / "values.csv", values, "schematic")
+    write_table(pixel / "spec" / "table.md", rows, values)
+    write_report(pixel / "report.json", "ibazo", sorted({row for row, _, _, _ in values}), {})
+    (pixel / "netlists").mkdir(parents=True, exist_ok=True)
+    (pixel / "netlists" / "core.spice").write_text("* extracted core, synthetic\n")
+    for index, corner in enumerate(CORNERS):
+        log = pixel / "spec" / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(model_log(index))
+
+    core = folder / "signoff" / "core"
+    core_values = [("core_stability", corner, 0.0, "%") for corner in CORNERS]
+    write_values(core / "spec" / "values.csv", core_values, "layout")
+    checks = {
+        check: {"status": "pass", "items": [{"name": "core", "status": "pass", "text": text}]}
+        for check, text in (("drc", "no violation"), ("lvs", "99 devices and 13 ports match"), ("pex", "413.4 fF of wiring"), ("faults", "caught"))
+    }
+    write_report(core / "report.json", "core", ["core_stability"], {"core.area_um2": 5915.8}, checks)
+
+    curves(folder / "curves")
+    (folder / "README.md").write_text(
+        "# synthetic, written by tests/cases/make_datasheet_case.py\n\n## Bias and references\n\n"
+        "| Port | Bench value | Master and ratio |\n|---|---|---|\n"
+        "| ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |\n"
+        "| ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |\n"
+        "| ib_amp | 2 nA pushed in | nfet master, 1:5 amplifier tail |\n"
+        "| ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |\n"
+        "| ib_hold | 0.2 nA pushed in | nfet master, 1:1 hold ramp |\n"
+        "| vref | 0.90 V | amplifier reference and reset level |\n"
+        "| von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |\n"
+    )
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,95 @@
+from pathlib import Path
+
+import pytest
+
+from ibazo import curves, extract
+
+CASES = Path(__file__).resolve().parent / "cases"
+CURVES = CASES / "datasheet" / "curves"
+CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
+
+
+def test_run_folder_names_follow_signoff():
+    assert curves.run_folder("tt", iph=1e-9) == "tt_iph_1e-09"
+    assert curves.run_folder("ss_1v62_0c", iph=1e-9, ib_hold=5e-10) == "ss_1v62_0c_ib_hold_5e-10_iph_1e-09"
+
+
+def test_plan_runs_each_corner_once_per_kind():
+    runs = curves.plan(["tt", "ff_1v62_70c"], 4, "build/curves")
+    assert [run["name"] for run in runs] == ["tt_sweep", "tt_hold", "tt_noise", "ff_1v62_70c_sweep", "ff_1v62_70c_hold", "ff_1v62_70c_noise"]
+    hold = runs[1]["command"]
+    assert hold[:5] == ["signoff", "sim", "signoff/ibazo.toml", "ramps", "--corner"]
+    assert "--samples" in hold and hold[hold.index("--samples") + 1] == "0"
+    assert hold[hold.index("-j") + 1] == "4"
+    assert ["--at", "iph=1e-09", "--at", "ib_hold=1e-10,2e-10,5e-10,1e-09"] == hold[hold.index("--at") : hold.index("--at") + 4]
+    assert hold[-2:] == ["--out", "build/curves/runs/tt_hold"]
+
+
+def test_hold_of_a_known_record():
+    holds, pulses = curves.hold_times(extract.load(CASES / "ramps_known.raw", "ramps"))
+    assert len(holds) == 6
+    assert holds == pytest.approx([100e-6] * 6, abs=1e-8)
+    assert pulses == pytest.approx([100e-6] * 6, abs=1e-8)
+
+
+def test_event_window_of_a_known_record():
+    rows, event = curves.event_window(extract.load(CASES / "steps_known.raw", "steps"))
+    assert event["latency_us"] == pytest.approx(12.0, abs=0.01)
+    assert event["reset_end_us"] == pytest.approx(112.0, abs=0.01)
+    assert rows[0]["time_us"] >= -curves.WAVEFORM_BEFORE * 1e6 - 1e-6
+    assert max(row["on_v"] for row in rows) == pytest.approx(1.8)
+
+
+def sweep(tmp_path, post):
+    run = {"name": "tt_sweep", "corner": "tt", "kind": "sweep", "folder": str(tmp_path)}
+    for current in curves.CURRENTS:
+        for bench in ("ramps", "steps"):
+            folder = tmp_path / "spec" / bench / curves.run_folder("tt", iph=current)
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(post(bench, current))
+    return [run]
+
+
+def test_figures_come_from_each_run_folder(tmp_path):
+    def post(bench, current):
+        if bench == "ramps":
+            return f"threshold_on = {13 + 0.1 * curves.CURRENTS.index(current):.1f}\nthreshold_off = 14\nevents_on = 3\nevents_off = 3\nresidue_mv = -0.8\n"
+        return "step_count = 12\nwrong_events = 0\nlatency_off_2x_us = 17.5\nlatency_on_2x_us = 17\nlatency_on_20_us = 40\nlatency_off_20_us = 41\n"
+
+    failures = []
+    thresholds, latency = curves.thresholds_and_latency(sweep(tmp_path, post), failures)
+    assert failures == []
+    assert len(thresholds) == len(curves.CURRENTS) == len(latency)
+    assert thresholds[-1]["threshold_on"] == pytest.approx(13.8)
+    assert latency[0]["latency_on_2x_us"] == 17.0
+
+
+def test_a_failed_run_is_recorded(tmp_path):
+    def post(bench, current):
+        if bench == "steps" and current == 1e-12:
+            return "extract: error: no contrast step in the judged window\n"
+        return "threshold_on = 13\nthreshold_off = 14\nevents_on = 3\nevents_off = 3\nresidue_mv = -0.8\n" + (
+            "wrong_events = 0\nlatency_off_2x_us = 17.5\nlatency_on_2x_us = 17\nlatency_on_20_us = 40\nlatency_off_20_us = 41\n"
+        )
+
+    failures = []
+    _, latency = curves.thresholds_and_latency(sweep(tmp_path, post), failures)
+    assert len(failures) == 1 and failures[0].endswith("tt_iph_1e-12 printed no latency_on_2x_us, latency_off_2x_us, latency_on_20_us, latency_off_20_us, wrong_events")
+    assert latency[0]["latency_on_2x_us"] == ""
+
+
+def test_load_reads_numbers():
+    rows = curves.load(str(CURVES), "hold.csv", ["ib_hold_a", "hold_us"], CORNERS)
+    assert rows[1]["ib_hold_a"] == 2e-10 and rows[1]["hold_us"] == 300.0
+
+
+def test_load_fails_on_a_missing_corner(tmp_path):
+    text = (CURVES / "thresholds.csv").read_text().splitlines(True)
+    (tmp_path / "thresholds.csv").write_text("".join(line for line in text if not line.startswith("fs_1v62_0c")))
+    with pytest.raises(curves.CurvesError, match="has no corner fs_1v62_0c"):
+        curves.load(str(tmp_path), "thresholds.csv", ["threshold_on"], CORNERS)
+
+
+def test_load_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(curves.CurvesError, match="no curve at .*noise.csv"):
+        curves.load(str(tmp_path), "noise.csv", ["frequency_hz"], CORNERS)

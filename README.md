@@ -52,15 +52,46 @@ that they used. The sigma rows use 30 fixed-seed samples at each corner.
 | photoreceptor_stability, worst of 10 pA to 1 nA | at most 20% | 2.2 | 1.5 | 3.0 | 3.2 | 3.0 |
 | amplifier_stability | at most 10% | 0 | 0 | 0 | 0 | 0 |
 | startup, latch forced set and cleared | 0 wrong | 0 | 0 | 0 | 0 | 0 |
-| model_error_on, model_error_off | at most 2 points | not built | | | | |
+| model_error_on, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.24 | 0.22 | 0.13 | 0.32 | 0.18 |
+| model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.13 | 0.36 | 0.18 | 0.26 | 0.11 |
 
 The locked sigma rows carry no corners key, so signoff runs their samples at tt alone. The rows
 threshold_sigma_on_corners and threshold_sigma_off_corners of signoff/ibazo.toml hold the same limits at all five
 corners, and the sigma figures above are theirs. On the schematic the sigma was 0.86/0.84 points at tt and
 0.95/0.90 at fs_1v62_0c (30 samples, `signoff sim ... --schematic`, before the slow release). A 30-sample sigma
 is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same seed gives other
-samples on the schematic and on the extraction. The model rows wait for the model. The full list of open items, with their reasons, is `signoff/pending`, and signoff prints it on
-every run.
+samples on the schematic and on the extraction. The full list of open items, with their reasons, is
+`signoff/pending`, and signoff prints it on every run.
+
+## Model
+
+`ibazo/model.py` computes the mean ON and OFF thresholds from the window, both comparators' trip points, the
+switch's injection step and the residue of the reset, the closed-loop gain of the differencing amplifier and the
+slope of the photoreceptor and follower (d vsf / d ln I_ph). The model bench (`python3 -m ibazo.blocks`, bench
+model of signoff/ibazo.toml) takes these from block runs at each corner on the extracted core: operating points
+and a bisection of each threshold source at 10 pA, 100 pA and 1 nA, one reset on a ramp at vpr at each current's
+ramp rate, 60 mismatch samples of the operating points at 100 pA, and .noise at vpr. It then runs the whole-pixel
+ramps at the three currents and prints model_error_on and model_error_off, the largest absolute difference
+between the model's and the transistors' mean thresholds. The signed differences are printed as
+difference_on_* and difference_off_*.
+
+The spread over an array adds, term by term, the amplifier's offset as it stays in the reset level and each
+comparator's offset (from the samples), the injection step's mismatch and the C1/C2 ratio (from the kit's
+mismatch coefficients and the extracted devices), and the slope's spread. `python -m ibazo.budget --corner NAME`
+prints it. At tt, one point is 3.93 mV at vdiff, and the model gives a sigma of 0.85 points for ON and 0.86 for
+OFF, most of it from the comparators (2.7 mV each) and the amplifier (1.95 mV). The model also gives the share of
+an array that misses a 20% step or fires on a 5% step, and the rate of noise events from Rice's formula for the
+threshold crossings of the noise at vdiff. The [datasheet](doc/datasheet.md) has these figures at every corner.
+
+The pixel has no synthesised logic. The reset is a transistor circuit (cells/reset.spice), so there is no RTL,
+Icarus test or OpenROAD flow, and its faults are planted in the transistors.
+
+| Planted fault | Patch | Caught by |
+|---|---|---|
+| Cc of the photoreceptor returned to vss in place of vpr | tests/faults/photoreceptor_cc_to_vss.patch | photoreceptor_stability |
+| photoreceptor load with W and L swapped | tests/faults/photoreceptor_load_width_length_swapped.patch | static_power |
+| hold detector one inverter short | tests/faults/reset_detector_inverter_short.patch | startup |
+| one C1 unit left off the va strap (layout) | tests/faults/c1_unit_off_va.patch | LVS of signoff/core.toml |
 
 `signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS in the same CI run:
 
@@ -98,9 +129,12 @@ va carries 30 fF of extracted wiring (16.5 fF of it to vsf, in parallel with C1)
     make sim CORNER=tt                  # ramps and steps at 10 pA, 100 pA and 1 nA: thresholds, latencies
     make mc CORNER=ss_1v62_0c SEED=7    # 30-sample mismatch run of the ramps at 100 pA: mean and sigma
     make layout extract                 # draw the core, extract and match it, rerun the ramps at 100 pA on it
+    python -m ibazo.budget --corner ff_1v98_70c   # the spread budget term by term, from new block runs
+    make datasheet                      # doc/datasheet.md and its plots, after make check and make curves
+    make check                          # the test command: pytest, then signoff run on every configuration
+    make curves                         # the datasheet's sweep, outside CI (about 21 min on 8 cores)
     make picture                        # doc/core_layout.png from the GDS
     make crossings                      # shortest benches at the crossings, outside CI: doc/corners.md
-    make check                          # the test command: pytest, then signoff run on every configuration
 
 build/gds/core.gds is built from layout/core.py by every target that needs it and is never committed.
 `make check` is what CI runs (`.ci/run`). It needs:
@@ -119,12 +153,12 @@ build/gds/core.gds is built from layout/core.py by every target that needs it an
 |---|---|
 | cells/ | one SPICE file a block; pixel.spice wires the four blocks |
 | layout/ | core.py, the klayout.db script of the drawn core, and picture.py for its PNG |
-| benches/ | ngspice decks, one a bench, and the includes that they share (fixture, photodiode, references, prime, reference step) |
-| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, and the crossings report |
-| tests/ | extractor tests; tests/cases holds synthetic raw files written by tests/cases/make_cases.py; tests/faults holds the planted faults |
+| benches/ | ngspice decks, one a bench, and the includes that they share (fixture, photodiode, references, prime, ramp rate, reference step); benches/model holds the model's block decks |
+| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, the model (model.py), its bench (blocks.py) and budget, the curves sweep, plots and datasheet writer, and the crossings report |
+| tests/ | tests of the extractor, model, budget, curves and datasheet; tests/cases holds synthetic inputs and the scripts that write them; tests/faults holds the planted faults |
 | signoff/ | the pixel and core configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of `make crossings`, outside signoff/ so that CI does not run it |
-| doc/ | design review, design notes, the crossings table and the layout picture |
+| doc/ | the datasheet and its plots, design review, design notes, the crossings table and the layout picture |
 
 ## Bias and references
 

@@ -176,3 +176,31 @@ supply lines stand between vdiff and ib_cmp, which brought vdiff from 37.2 to 33
 **Rails tied by position.** The top-level wiring joined the amplifier's and the ON comparator's vdd rails with
 one straight line, which held only while both blocks had the same height. A 2 um input pair in the comparator
 left its well floating. Every vdd rail now lands on one metal3 riser.
+
+## Model
+
+**Comparator sweeps under HSPICE compatibility.** signoff runs every deck with `ngbehavior=hsa`. In that mode each
+point of a dc sweep of von or voff against the extracted core needed gmin stepping, so a 601-point sweep took
+15 s and one mismatch sample of the block runs 30 s (1 s without the mode). The trip points are now found by
+bisecting each threshold source with 16 operating points, which gives the same trip to within 10 uV in about
+0.5 s.
+
+**Sample seeds in the header.** A `.option seed=` placed after signoff's header did not change the draw: three
+seeds gave the same offsets, those of the header's own seed=1. The block runs write one header a sample with its seed and mismatch switch
+set, as signoff's own sample runs do.
+
+## Below 10 pA
+
+The function and threshold rows stop at 10 pA. `make curves` runs the ramps and steps down to 1 pA, and two
+failures there are left open.
+
+**A 20% return step is missed at 1 pA.** At ss_1v62_0c (one wrong response) and ff_1v98_70c (two), the +20% step
+fires about 2 ms late, because the slow pole is 1.4 to 2 ms there, and the hold of about 0.3 ms ends while the
+photoreceptor still settles. The reset stores a level short of the final one and the return step is missed, as in
+finding 11 of the design review at 10 pA. A hold that follows the slow pole would cure it.
+
+**Thresholds rise at 1 pA at the hot ff corners.** They reach 16.0 to 16.8 points at ff_1v98_70c and ff_1v62_70c,
+against about 12.2 at 10 pA. About 0.5 pA flows into pd at ff and 70 C from the devices on pd, besides the bench's
+42 fA of dark current, and it dilutes the contrast by 1 + I_leak/I_ph. An operating-point
+sweep gave the slope of vpr as 39.5 mV per e-fold at 30 to 100 pA, 30.7 at 1 to 3 pA and 20.8 at 0.3 to 1 pA. It
+sets the lowest usable photocurrent at the hot corners near 3 pA (13.2 to 13.9 points there).

@@ -1,0 +1,13 @@
+# synthetic, written by tests/cases/make_datasheet_case.py
+
+## Bias and references
+
+| Port | Bench value | Master and ratio |
+|---|---|---|
+| ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |
+| ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |
+| ib_amp | 2 nA pushed in | nfet master, 1:5 amplifier tail |
+| ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |
+| ib_hold | 0.2 nA pushed in | nfet master, 1:1 hold ramp |
+| vref | 0.90 V | amplifier reference and reset level |
+| von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |
