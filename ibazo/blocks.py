@@ -26,7 +26,6 @@ EPSILON_OX = 3.9 * 8.854e-12
 # a slow edge gives at most half the channel charge to either side
 INJECTED_SHARE = 0.5
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
 
 
@@ -106,15 +105,7 @@ class Runs:
         if result.returncode != 0 or errors:
             reason = errors[0] if errors else f"ngspice exit {result.returncode}"
             raise RunError(f"{name}: {reason}; see {log}")
-        figures = {}
-        for line in output.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-        return figures
+        return extract.printed(output)
 
 
 def need(figures, names, run):
@@ -365,11 +356,8 @@ def pixel_thresholds(runs, current):
     return figures["threshold_on"], figures["threshold_off"]
 
 
-def blocks(runs):
-    references = deck_params("benches/references.spice", runs.root)
-    points = {current: operating_points(runs, current) for current in CURRENTS}
-    nominal = points[SAMPLE_CURRENT]
-    comparators = model.Comparators(
+def comparators_at(references, nominal):
+    return model.Comparators(
         vref=references["vref"],
         window_on=references["window_on"],
         window_off=references["window_off"],
@@ -377,6 +365,12 @@ def blocks(runs):
         trip_on=nominal["trip_on_v"],
         trip_off=nominal["trip_off_v"],
     )
+
+
+def blocks(runs):
+    references = deck_params("benches/references.spice", runs.root)
+    points = {current: operating_points(runs, current) for current in CURRENTS}
+    comparators = comparators_at(references, points[SAMPLE_CURRENT])
     resets = {}
     for current in CURRENTS:
         name = f"reset_{CURRENT_NAMES[current]}"
@@ -405,16 +399,7 @@ def corner_model(figures):
     try:
         points = {float(current): values for current, values in figures["points"].items()}
         resets = {float(current): values for current, values in figures["resets"].items()}
-        nominal = points[SAMPLE_CURRENT]
-        references = figures["references"]
-        comparators = model.Comparators(
-            vref=references["vref"],
-            window_on=references["window_on"],
-            window_off=references["window_off"],
-            reset_level=nominal["reset_level_v"],
-            trip_on=nominal["trip_on_v"],
-            trip_off=nominal["trip_off_v"],
-        )
+        comparators = comparators_at(figures["references"], points[SAMPLE_CURRENT])
         middle = resets[SAMPLE_CURRENT]
         reset = model.Reset(
             residue=middle["residue_v"],

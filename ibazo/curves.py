@@ -5,7 +5,6 @@ import csv
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -32,7 +31,6 @@ NOISE_FIGURES = ("vpr_rms_mv", "noise_circuit_mv", "noise_shot_mv", "noise_ktc_m
 HOLD_FIGURES = ("hold_us", "hold_min_us", "hold_max_us", "pulse_us", "events", "latency_2x_us", "max_rate_per_s")
 WAVEFORM_COLUMNS = ("time_us", "contrast_points", "vdiff_v", "vref_v", "rst_v", "on_v")
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 class CurvesError(Exception):
@@ -97,13 +95,7 @@ def read_figures(path):
         raise CurvesError(f"no log at {path}")
     with open(path) as handle:
         text = handle.read()
-    found = {}
-    for name, value in FIGURE_LINE.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            continue
-    return found
+    return extract.printed(text)
 
 
 def take(figures, names, where):

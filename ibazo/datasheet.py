@@ -10,7 +10,7 @@ import sys
 import textwrap
 import tomllib
 
-from ibazo import curves
+from ibazo import curves, extract
 
 LIMITS = "signoff/ibazo.limits.toml"
 CONFIG = "signoff/ibazo.toml"
@@ -136,13 +136,7 @@ def read_table(path):
 def read_figures(path):
     with open(need(path)) as handle:
         text = handle.read()
-    found = {}
-    for name, value in curves.FIGURE_LINE.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            continue
-    return found
+    return extract.printed(text)
 
 
 def spec_rows(*paths):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -248,6 +249,17 @@ def step_lines(results):
             f"{result['events']} events, latency {latency}, wrong {result['wrong']}"
         )
     return lines
+
+
+def printed(text):
+    """Figures printed as "name = value" lines, such as main() prints."""
+    found = {}
+    for name, value in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text, flags=re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    return found
 
 
 def format_value(value):

@@ -38,42 +38,38 @@ def by_corner(rows, corner, x):
     return sorted((row for row in rows if row["corner"] == corner), key=lambda row: row[x])
 
 
-def thresholds(folder, corner_names, path):
-    rows = curves.load(folder, "thresholds.csv", ["iph_a", "threshold_on", "threshold_off"], corner_names)
+def on_and_off(folder, corner_names, name, on, off):
+    """A figure with one axis and each corner's ON (solid) and OFF (dashed) curve against photocurrent."""
+    rows = curves.load(folder, name, ["iph_a", on, off], corner_names)
     fig = figure()
     axis = fig.add_subplot()
     for index, corner in enumerate(corner_names):
         chosen = by_corner(rows, corner, "iph_a")
         current = [row["iph_a"] for row in chosen]
-        colour = f"C{index}"
-        axis.semilogx(current, [row["threshold_on"] for row in chosen], "o-", color=colour, markersize=3, label=corner)
-        axis.semilogx(current, [row["threshold_off"] for row in chosen], "s--", color=colour, markersize=3)
+        axis.plot(current, [row[on] for row in chosen], "o-", color=f"C{index}", markersize=3, label=corner)
+        axis.plot(current, [row[off] for row in chosen], "s--", color=f"C{index}", markersize=3)
+    axis.set_xscale("log")
     axis.set_xlabel("photocurrent (A)")
-    axis.set_ylabel("threshold (points)")
-    axis.set_title("Mean ON (solid) and OFF (dashed) thresholds on ramps")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="best")
+    return fig, axis
+
+
+def thresholds(folder, corner_names, path):
+    fig, axis = on_and_off(folder, corner_names, "thresholds.csv", "threshold_on", "threshold_off")
+    axis.set_ylabel("threshold (points)")
+    axis.set_title("Mean ON (solid) and OFF (dashed) thresholds on ramps")
     save(fig, path)
 
 
 def latency(folder, corner_names, path):
-    rows = curves.load(folder, "latency.csv", ["iph_a", "latency_on_2x_us", "latency_off_2x_us"], corner_names)
-    fig = figure()
-    axis = fig.add_subplot()
-    for index, corner in enumerate(corner_names):
-        chosen = by_corner(rows, corner, "iph_a")
-        current = [row["iph_a"] for row in chosen]
-        colour = f"C{index}"
-        axis.loglog(current, [row["latency_on_2x_us"] for row in chosen], "o-", color=colour, markersize=3, label=corner)
-        axis.loglog(current, [row["latency_off_2x_us"] for row in chosen], "s--", color=colour, markersize=3)
-    axis.set_xlabel("photocurrent (A)")
+    fig, axis = on_and_off(folder, corner_names, "latency.csv", "latency_on_2x_us", "latency_off_2x_us")
+    axis.set_yscale("log")
     axis.set_ylabel("latency (us)")
     axis.yaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
     axis.yaxis.set_major_formatter(ScalarFormatter())
     axis.yaxis.set_minor_formatter(NullFormatter())
     axis.set_title("Latency for a 2x step up (ON, solid) and down (OFF, dashed)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="best")
     save(fig, path)
 
 
