@@ -32,7 +32,6 @@ HOLD_FIGURES = ("hold_us", "hold_min_us", "hold_max_us", "pulse_us", "events", "
 WAVEFORM_COLUMNS = ("time_us", "contrast_points", "vdiff_v", "vref_v", "rst_v", "on_v")
 
 
-
 class CurvesError(Exception):
     pass
 
