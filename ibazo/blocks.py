@@ -23,7 +23,7 @@ NGSPICE_MINUTES = 30
 # oxide thickness of the kit's nfet_01v8 and pfet_01v8
 TOXE = {"nfet": 4.148e-9, "pfet": 4.23e-9}
 EPSILON_OX = 3.9 * 8.854e-12
-# a slow edge gives at most half the channel charge to either side
+# half the channel charge, as a fast edge splits it; the slow release leaves va less
 INJECTED_SHARE = 0.5
 
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
@@ -401,20 +401,15 @@ def corner_model(figures):
         resets = {float(current): values for current, values in figures["resets"].items()}
         comparators = comparators_at(figures["references"], points[SAMPLE_CURRENT])
         middle = resets[SAMPLE_CURRENT]
-        reset = model.Reset(
-            residue=middle["residue_v"],
-            injection=middle["injection_v"],
-            delay_on=middle["delay_on_s"],
-            delay_off=middle["delay_off_s"],
-        )
         corner = model.Corner(
             comparators=comparators,
-            reset=reset,
+            reset=model.Reset(residue=middle["residue_v"], injection=middle["injection_v"]),
             gain=middle["gain"],
             slope={current: values["slope_v"] for current, values in points.items()},
             rate={current: values["rate"] for current, values in resets.items()},
+            delay_on={current: values["delay_on_s"] for current, values in resets.items()},
+            delay_off={current: values["delay_off_s"] for current, values in resets.items()},
         )
-        delays = {current: (values["delay_on_s"], values["delay_off_s"]) for current, values in resets.items()}
         samples = model.Samples(
             current=SAMPLE_CURRENT,
             reset_level=[sample["reset_level_v"] for sample in figures["samples"]],
@@ -429,21 +424,18 @@ def corner_model(figures):
         raise model.ModelError(f"block figure {error.args[0]} is missing") from None
     except (TypeError, AttributeError, ValueError) as error:
         raise model.ModelError(f"block figures are garbled: {error}") from None
-    return corner, delays, samples, kit, caps, noise
+    return corner, samples, kit, caps, noise
 
 
 def predictions(figures):
     """The model's figures at one corner, name to value."""
-    corner, delays, samples, kit, caps, noise = corner_model(figures)
+    corner, samples, kit, caps, noise = corner_model(figures)
     out = {}
     for current in CURRENTS:
         if current not in corner.slope:
             raise model.ModelError(f"no block figures at {current:g} A")
-        # each current keeps the comparator delay that its own ramp gave
-        corner.reset.delay_on, corner.reset.delay_off = delays[current]
         out[f"model_on_{CURRENT_NAMES[current]}_points"] = corner.threshold_on(current)
         out[f"model_off_{CURRENT_NAMES[current]}_points"] = corner.threshold_off(current)
-    corner.reset.delay_on, corner.reset.delay_off = delays[SAMPLE_CURRENT]
     spread = model.spread(corner, samples, kit)
     out["sigma_on_points"] = spread.sigma_on
     out["sigma_off_points"] = spread.sigma_off
@@ -473,9 +465,14 @@ def predictions(figures):
     out["injection_mv"] = 1e3 * corner.reset.injection
     for current in CURRENTS:
         out[f"slope_{CURRENT_NAMES[current]}_mv"] = 1e3 * corner.slope[current]
-        out[f"delay_on_{CURRENT_NAMES[current]}_us"] = 1e6 * delays[current][0]
-        out[f"delay_off_{CURRENT_NAMES[current]}_us"] = 1e6 * delays[current][1]
+        out[f"delay_on_{CURRENT_NAMES[current]}_us"] = 1e6 * corner.delay_on[current]
+        out[f"delay_off_{CURRENT_NAMES[current]}_us"] = 1e6 * corner.delay_off[current]
     return out, spread
+
+
+def largest(differences):
+    """The largest difference by size, as a positive figure: a lone max passes no negative one."""
+    return max(abs(difference) for difference in differences)
 
 
 def main(argv=None):
@@ -504,8 +501,9 @@ def main(argv=None):
                 out[f"transistor_off_{name}_points"] = off
                 out[f"difference_on_{name}_points"] = out[f"model_on_{name}_points"] - on
                 out[f"difference_off_{name}_points"] = out[f"model_off_{name}_points"] - off
-            out["error_on_points"] = max(abs(out[f"difference_on_{CURRENT_NAMES[c]}_points"]) for c in CURRENTS)
-            out["error_off_points"] = max(abs(out[f"difference_off_{CURRENT_NAMES[c]}_points"]) for c in CURRENTS)
+            for polarity in ("on", "off"):
+                differences = [out[f"difference_{polarity}_{CURRENT_NAMES[current]}_points"] for current in CURRENTS]
+                out[f"error_{polarity}_points"] = largest(differences)
     except (RunError, model.ModelError) as error:
         print(f"blocks: error: {error}", file=sys.stderr)
         return 1

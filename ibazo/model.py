@@ -77,20 +77,14 @@ class Comparators:
 
 @dataclass
 class Reset:
-    """What one reset leaves on vdiff, in V, and the comparators' delay on the ramp, in s."""
+    """What one reset leaves on vdiff, in V."""
 
     residue: float
     injection: float
-    delay_on: float
-    delay_off: float
 
     def __post_init__(self):
         for name in ("residue", "injection"):
             finite(name, getattr(self, name))
-        for name in ("delay_on", "delay_off"):
-            value = finite(name, getattr(self, name))
-            if value < 0:
-                raise ModelError(f"block figure {name} must not be negative, not {value}")
 
 
 @dataclass
@@ -137,6 +131,8 @@ class Corner:
     gain: float
     slope: dict
     rate: dict
+    delay_on: dict
+    delay_off: dict
 
     def __post_init__(self):
         positive("gain", self.gain)
@@ -144,10 +140,16 @@ class Corner:
             raise ModelError("no slope figure")
         for current, value in self.slope.items():
             positive(f"slope at {current:g} A", value)
-        for current in self.slope:
-            if current not in self.rate:
-                raise ModelError(f"no ramp rate at {current:g} A")
-            positive(f"rate at {current:g} A", self.rate[current])
+            positive(f"rate at {current:g} A", self.figure_at(self.rate, "ramp rate", current))
+            for name, delays in (("ON delay", self.delay_on), ("OFF delay", self.delay_off)):
+                if finite(f"{name} at {current:g} A", self.figure_at(delays, name, current)) < 0:
+                    raise ModelError(f"block figure {name} at {current:g} A must not be negative")
+
+    @staticmethod
+    def figure_at(figures, name, current):
+        if current not in figures:
+            raise ModelError(f"no {name} at {current:g} A")
+        return figures[current]
 
     def volts_per_point(self, current):
         return self.slope[current] * self.gain / POINTS
@@ -162,10 +164,10 @@ class Corner:
         return self.comparators.level_off - level
 
     def threshold_on(self, current):
-        return self.step_on() / self.volts_per_point(current) + self.rate[current] * self.reset.delay_on
+        return self.step_on() / self.volts_per_point(current) + self.rate[current] * self.delay_on[current]
 
     def threshold_off(self, current):
-        return self.step_off() / self.volts_per_point(current) + self.rate[current] * self.reset.delay_off
+        return self.step_off() / self.volts_per_point(current) + self.rate[current] * self.delay_off[current]
 
 
 @dataclass

@@ -1,9 +1,14 @@
 import copy
 import math
+import sys
+from pathlib import Path
 
 import pytest
 
 from ibazo import blocks, budget, model
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
 
 VREF = 0.9
 WINDOW = 0.05
@@ -17,10 +22,12 @@ VOLTS_PER_POINT = SLOPE * GAIN / 100
 def corner(reset_level=0.0, trip_on=VREF, trip_off=VREF, residue=0.0, injection=0.0):
     return model.Corner(
         comparators=model.Comparators(VREF, WINDOW, WINDOW, reset_level, trip_on, trip_off),
-        reset=model.Reset(residue, injection, DELAY, DELAY),
+        reset=model.Reset(residue, injection),
         gain=GAIN,
         slope={1e-10: SLOPE},
         rate={1e-10: RATE},
+        delay_on={1e-10: DELAY},
+        delay_off={1e-10: DELAY},
     )
 
 
@@ -87,6 +94,25 @@ def test_array_share_of_a_high_mean():
     assert missing == pytest.approx(1 - model.normal_below(model.STEP_20_ON - mean), rel=1e-9)
     assert 0.01 < missing < 0.5
     assert firing < 1e-15
+
+
+@pytest.mark.parametrize("differences", [[-0.3, 0.2, 0.1], [0.2, 0.1, -0.3], [0.1, -0.3, 0.2]])
+def test_model_error_is_the_largest_size_in_any_order(differences):
+    assert blocks.largest(differences) == pytest.approx(0.3)
+
+
+def test_array_share_takes_the_worst_current_in_either_order():
+    high = corner(trip_on=VREF + 0.0065)
+    high.slope[1e-9] = SLOPE
+    high.rate[1e-9] = RATE
+    high.delay_on[1e-9] = DELAY
+    high.delay_off[1e-9] = DELAY
+    wide = {1e-10: (1.0, 1.0), 1e-9: (2.0, 2.0)}
+    first, _ = model.array_share(high, wide.get, [1e-10, 1e-9])
+    second, _ = model.array_share(high, wide.get, [1e-9, 1e-10])
+    alone, _ = model.array_share(high, wide.get, [1e-9])
+    assert first == second == alone
+    assert alone > model.array_share(high, wide.get, [1e-10])[0]
 
 
 def test_crossing_rate_of_white_noise():
@@ -166,3 +192,26 @@ def test_budget_table_from_a_run_folder(tmp_path, capsys):
 def test_budget_fails_on_a_folder_without_figures(tmp_path, capsys):
     assert budget.main(["--corner", "tt", "--run", str(tmp_path)]) == 1
     assert "blocks.json does not exist" in capsys.readouterr().err
+
+
+def reset_comparators():
+    import make_cases
+
+    return make_cases.Reset, model.Comparators(VREF, 0.05, 0.05, -0.8e-3, VREF - 0.8e-3, VREF - 0.8e-3)
+
+
+def test_reset_run_figures_from_a_known_record():
+    known, comparators = reset_comparators()
+    figures = blocks.reset_figures(str(CASES / "reset_known.raw"), comparators)
+    assert figures["gain"] == pytest.approx(known.GAIN, rel=1e-6)
+    assert figures["residue_v"] == pytest.approx(known.RESIDUE, abs=1e-9)
+    assert figures["injection_v"] == pytest.approx(known.INJECTION, abs=1e-9)
+    assert figures["delay_on_s"] == pytest.approx(known.DELAY_ON, abs=0.2e-6)
+    assert figures["delay_off_s"] == pytest.approx(known.DELAY_OFF, abs=0.2e-6)
+
+
+@pytest.mark.parametrize("name", ["ramps_known.raw", "ramps_truncated.raw", "ramps_garbled.raw"])
+def test_reset_run_fails_on_a_record_it_cannot_read(name):
+    _, comparators = reset_comparators()
+    with pytest.raises(blocks.RunError):
+        blocks.reset_figures(str(CASES / name), comparators)

@@ -183,6 +183,85 @@ def step_before(contrast, when):
     return middle, change
 
 
+class Reset:
+    """The model's reset run as an ideal core: vsf ramps up and down, vdiff is the reset level plus the
+    injection less gain times the change of vsf since the middle of the release."""
+
+    GAIN = 14.0
+    OFFSET = -0.8e-3
+    RESIDUE = 0.1e-3
+    INJECTION = -0.4e-3
+    WINDOW = 0.05
+    DELAY_ON = 20e-6
+    DELAY_OFF = 30e-6
+    HOLD = 200e-6
+    RELEASE = 90e-6
+    RATE = 10.0
+    START = 1e-3
+    RAMP = 1.2e-3
+    SPAN = 12e-3
+
+    def __init__(self):
+        self.top = self.RAMP + self.SPAN / self.RATE
+        self.stop = self.top + self.SPAN / self.RATE + 0.5e-3
+        self.grid = np.arange(0.0, self.stop, 0.1e-6)
+
+    def vsf(self, time):
+        return np.interp(time, [0.0, self.RAMP, self.top, 2 * self.top - self.RAMP, self.stop], [0.4, 0.4, 0.4 + self.SPAN, 0.4, 0.4])
+
+    def run(self):
+        """Each reset as (event, polarity, close, release start), found on a fine grid."""
+        level_on, level_off = VREF - self.WINDOW, VREF + self.WINDOW
+        resets = []
+        start = 0.0
+        while True:
+            grid = self.grid[self.grid >= start]
+            free = self.vdiff(grid, resets)
+            hit = np.flatnonzero((free <= level_on) | (free >= level_off))
+            if len(hit) == 0:
+                return resets
+            polarity = 1 if free[hit[0]] <= level_on else -1
+            event = grid[hit[0]] + (self.DELAY_ON if polarity > 0 else self.DELAY_OFF)
+            close = event + 0.1e-6
+            resets.append((event, polarity, close, close + self.HOLD))
+            start = close + self.HOLD + self.RELEASE
+
+    def vdiff(self, time, resets):
+        time = np.atleast_1d(np.asarray(time, dtype=float))
+        held = VREF + self.OFFSET + self.RESIDUE
+        value = held + self.INJECTION - self.GAIN * (self.vsf(time) - self.vsf(0.0))
+        for _, _, close, release in resets:
+            opened = release + self.RELEASE
+            middle = release + self.RELEASE / 2
+            value = np.where((time >= close) & (time < opened), held, value)
+            value = np.where(time >= opened, held + self.INJECTION - self.GAIN * (self.vsf(time) - self.vsf(middle)), value)
+        return value
+
+    def record(self):
+        resets = self.run()
+        turns = [self.RAMP, self.top, 2 * self.top - self.RAMP, self.stop]
+        times = {0.0, *turns}
+        rst_times, rst_values = [0.0], [0.0]
+        for _, _, close, release in resets:
+            opened = release + self.RELEASE
+            times |= {close - EDGE, close, opened - EDGE, opened}
+            rst_times += [close - EDGE, close, release, opened]
+            rst_values += [0.0, VDD, VDD, 0.0]
+        times = sorted(times)
+        signals = {
+            "window": step_wave([(self.START, self.stop)], 1.0, self.stop),
+            "vdd": ([0.0, self.stop], [VDD, VDD]),
+            "vsf": (times, list(self.vsf(times))),
+            "vdiff": (times, list(self.vdiff(times, resets))),
+            "vref": ([0.0, self.stop], [VREF, VREF]),
+            "rst": (rst_times + [self.stop], rst_values + [0.0]),
+            "rst_b": (rst_times + [self.stop], [VDD - value for value in rst_values] + [VDD]),
+            "on": step_wave([(event, release) for event, polarity, _, release in resets if polarity > 0], VDD, self.stop),
+            "off": step_wave([(event, release) for event, polarity, _, release in resets if polarity < 0], VDD, self.stop),
+        }
+        return sample(signals, self.stop, coarse=10e-6), resets
+
+
 def main(folder=HERE):
     folder = Path(folder)
     contrast, window_start, stop = ramp_contrast(1e-3, 5.0, 50.0)
@@ -221,6 +300,9 @@ def main(folder=HERE):
     steps_case(folder, "steps_known_reversed.raw", [30e-6, 12e-6], [8e-6, 20e-6])
     steps_case(folder, "steps_swapped.raw", [12e-6, 30e-6], [20e-6, 8e-6], swap=True)
     steps_case(folder, "steps_five_percent_event.raw", [12e-6, 30e-6], [20e-6, 8e-6], five_percent_event=True)
+
+    columns, _ = Reset().record()
+    write_raw(folder / "reset_known.raw", columns, ("window", "vdd", "vsf", "vdiff", "vref", "rst", "rst_b", "on", "off"))
 
 
 if __name__ == "__main__":
