@@ -12,16 +12,27 @@ from ibazo import blocks, model
 LIMITS = "signoff/ibazo.limits.toml"
 CONFIGURATION = "signoff/ibazo.toml"
 LAYOUT = "build/gds/core.gds"
-SIGMA_LIMIT = 2.5
+SIGMA_ROW = "threshold_sigma_on"
 
 
 class BudgetError(Exception):
     pass
 
 
-def known_corners(root):
+def limits(root):
     with open(os.path.join(root, LIMITS), "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+        return tomllib.load(handle)
+
+
+def known_corners(root):
+    return [corner["name"] for corner in limits(root)["corner"]]
+
+
+def sigma_limit(root):
+    rows = [row for row in limits(root)["spec"] if row["name"] == SIGMA_ROW]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise BudgetError(f"{LIMITS} has no single row {SIGMA_ROW} with a max")
+    return rows[0]["max"]
 
 
 def simulate(root, corner):
@@ -50,7 +61,7 @@ def load(folder):
         raise BudgetError(f"{path} is not JSON: {error}") from None
 
 
-def table(figures, corner):
+def table(figures, corner, limit):
     out, spread = blocks.predictions(figures)
     variance_on = spread.total_on_mv**2
     variance_off = spread.total_off_mv**2
@@ -73,7 +84,7 @@ def table(figures, corner):
     )
     lines += [
         "",
-        f"Specification: sigma at most {SIGMA_LIMIT} points; the model gives {spread.sigma_on:.2f} (ON) and {spread.sigma_off:.2f} (OFF).",
+        f"Specification: sigma at most {limit:g} points; the model gives {spread.sigma_on:.2f} (ON) and {spread.sigma_off:.2f} (OFF).",
     ]
     return lines
 
@@ -90,7 +101,7 @@ def main(argv=None):
         return 2
     try:
         folder = arguments.run or simulate(root, arguments.corner)
-        lines = table(load(folder), arguments.corner)
+        lines = table(load(folder), arguments.corner, sigma_limit(root))
     except (BudgetError, model.ModelError) as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 1

@@ -37,7 +37,8 @@ def positive(name, value):
 
 @dataclass
 class Comparators:
-    """Reset level and the threshold sources' trip points, at vdiff, in V."""
+    """In V: reset_level is vdiff less vref in reset, and trip_on and trip_off are the voltages of von and voff
+    at which each comparator flips with vdiff at that level."""
 
     vref: float
     window_on: float

@@ -15,17 +15,17 @@ about 14 points with an untrimmed pixel-to-pixel spread of at most 2.5 points (1
                                                                       on, off    ◄──┘
 ```
 
-More light raises vpr, and the inverting differencing amplifier turns that into a fall of vdiff.
-An ON event is vdiff falling below von = vref - 53 mV, an OFF event vdiff rising above
-voff = vref + 53 mV. Each event sets a latch in the reset block, which closes the switch across C2
-for the hold time, set by ib_hold on a 45 fF ramp capacitor (210 to 285 us over the corners on the schematic,
-from the block runs in the design notes). The amplifier
-then sits in unity gain, and C1 stores the follower's level with the amplifier's offset (auto-zeroing), so
-vdiff answers only to the change of light since the last event. The switch closes fast and opens slowly
-(about 50 us/V on rst and rst_b), so that the amplifier takes back most of the switch's channel charge and the
-release step hardly depends on the supply (design notes, section Reset). The blocks are hand-written SPICE under
-`cells/`, one block a file. The core (differencing amplifier, capacitor array, reset switch, both comparators
-and their masters) is drawn by `layout/core.py`.
+More light raises vpr, and the inverting differencing amplifier turns that into a fall of vdiff. An ON event is
+vdiff falling below von = vref - 53 mV, an OFF event vdiff rising above voff = vref + 53 mV. Each event sets a
+latch in the reset block, which closes the switch across C2 for the hold time, set by ib_hold on a 45 fF ramp
+capacitor. From the event to rst falling through half the supply the hold is 240 to 320 us over the corners at
+0.2 nA (`make curves`, extracted core, in the datasheet with other values of ib_hold). The amplifier then sits
+in unity gain, and C1 stores the follower's level with the amplifier's offset (auto-zeroing), so vdiff answers
+only to the change of light since the last event. The switch closes fast and opens slowly (about 50 us/V on rst
+and rst_b), so that the amplifier takes back most of the switch's channel charge and the release step hardly
+depends on the supply (design notes, section Reset). The blocks are hand-written SPICE under `cells/`, one block
+a file. The core (differencing amplifier, capacitor array, reset switch, both comparators and their masters) is
+drawn by `layout/core.py`.
 
 ## Results
 
@@ -35,12 +35,14 @@ ff_1v98_70c, fs_1v62_0c (fs, 1.62 V, 0 C, low passives) and ff_1v62_70c (ff, 1.6
 pixel row simulates the photoreceptor, follower and reset from the schematic and the core from Magic's
 extraction of build/gds/core.gds. signoff's own table calls these rows "met on the schematic" because three of
 the four blocks are schematic; the run folder (build/signoff/ibazo/netlists/core.spice) holds the extracted core
-that they used. The sigma rows use 30 fixed-seed samples at each corner.
+that they used. The noise and photoreceptor-stability rows simulate the schematic photoreceptor and follower
+alone, and the model rows compare the model with the transistors. The sigma rows use 30 fixed-seed samples at each
+corner. That run ends SIGNOFF PASS, with all three planted faults of the pixel caught.
 
 | Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|---|
 | threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.91 | 1.01 | 0.83 | 1.05 | 0.87 |
-| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.86 | 0.95 | 0.75 | 0.93 | 0.73 |
+| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.86 | 0.95 | 0.75 | 0.92 | 0.73 |
 | threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.1 / 12.9 | 14.3 / 14.1 | 12.2 / 11.5 | 14.5 / 14.3 | 12.2 / 11.6 |
 | threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.8 / 13.3 | 15.3 / 14.4 | 12.4 / 11.6 | 15.1 / 14.5 | 12.7 / 11.9 |
 | latency_on_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.6 | 17.7 | 16.4 | 17.4 |
@@ -60,28 +62,29 @@ threshold_sigma_on_corners and threshold_sigma_off_corners of signoff/ibazo.toml
 corners, and the sigma figures above are theirs. On the schematic the sigma was 0.86/0.84 points at tt and
 0.95/0.90 at fs_1v62_0c (30 samples, `signoff sim ... --schematic`, before the slow release). A 30-sample sigma
 is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same seed gives other
-samples on the schematic and on the extraction. The full list of open items, with their reasons, is
-`signoff/pending`, and signoff prints it on every run.
+samples on the schematic and on the extraction. The one open item, the locked sigma rows' missing corners, is
+in `signoff/pending`, which signoff prints on every run.
 
 ## Model
 
 `ibazo/model.py` computes the mean ON and OFF thresholds from the window, both comparators' trip points, the
 switch's injection step and the residue of the reset, the closed-loop gain of the differencing amplifier and the
-slope of the photoreceptor and follower (d vsf / d ln I_ph). The model bench (`python3 -m ibazo.blocks`, bench
-model of signoff/ibazo.toml) takes these from block runs at each corner on the extracted core: operating points
-and a bisection of each threshold source at 10 pA, 100 pA and 1 nA, one reset on a ramp at vpr at each current's
-ramp rate, 60 mismatch samples of the operating points at 100 pA, and .noise at vpr. It then runs the whole-pixel
-ramps at the three currents and prints model_error_on and model_error_off, the largest absolute difference
-between the model's and the transistors' mean thresholds. The signed differences are printed as
+slope of the photoreceptor and follower (d vsf / d ln I_ph). The model bench (`python3 -m ibazo.blocks --ramps`,
+bench model of signoff/ibazo.toml) takes these from block runs at each corner on the extracted core: operating
+points and a bisection of each threshold source at 10 pA, 100 pA and 1 nA, one reset on a ramp at vpr at each
+current's ramp rate, 60 mismatch samples of the operating points at 100 pA, and .noise at vpr. It then runs the
+whole-pixel ramps at the three currents and prints model_error_on and model_error_off, the largest absolute
+difference between the model's and the transistors' mean thresholds. The signed differences are printed as
 difference_on_* and difference_off_*.
 
 The spread over an array adds, term by term, the amplifier's offset as it stays in the reset level and each
-comparator's offset (from the samples), the injection step's mismatch and the C1/C2 ratio (from the kit's
-mismatch coefficients and the extracted devices), and the slope's spread. `python -m ibazo.budget --corner NAME`
-prints it. At tt, one point is 3.93 mV at vdiff, and the model gives a sigma of 0.85 points for ON and 0.86 for
-OFF, most of it from the comparators (2.7 mV each) and the amplifier (1.95 mV). The model also gives the share of
-an array that misses a 20% step or fires on a 5% step, and the rate of noise events from Rice's formula for the
-threshold crossings of the noise at vdiff. The [datasheet](doc/datasheet.md) has these figures at every corner.
+comparator's offset (from the samples), the injection step's mismatch and the C1/C2 ratio (from the kit's mismatch
+coefficients and the extracted devices), and the slope's spread. `python -m ibazo.budget --corner NAME` prints it.
+At tt (model bench of the last CI run), one point is 3.93 mV at vdiff, and the model gives a sigma of 0.85 points
+for ON and 0.86 for OFF, most of it from the comparators (2.7 mV each) and the amplifier (1.95 mV). The model also
+gives the share of an array that misses a 20% step or fires on a 5% step, and the rate of noise events from Rice's
+formula for the threshold crossings of the noise at vdiff. The [datasheet](doc/datasheet.md) has these figures at
+every corner.
 
 The pixel has no synthesised logic. The reset is a transistor circuit (cells/reset.spice), so there is no RTL,
 Icarus test or OpenROAD flow, and its faults are planted in the transistors.
@@ -144,7 +147,7 @@ build/gds/core.gds is built from layout/core.py by every target that needs it an
 | ngspice | every bench |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that fails is listed in `signoff/pending` |
 | Magic and netgen | DRC, extraction and LVS of the core, run by signoff |
-| Python 3.11 with numpy, scipy, matplotlib, pytest, klayout | the extractor and its tests, the layout script (`make check` installs missing packages) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest, klayout | the extractor, the model and budget, the plots and datasheet, their tests, the layout script (`make check` installs missing packages) |
 | the SKY130 kit under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1 and the DRC decks |
 
 ## Files

@@ -204,3 +204,15 @@ against about 12.2 at 10 pA. About 0.5 pA flows into pd at ff and 70 C from the 
 42 fA of dark current, and it dilutes the contrast by 1 + I_leak/I_ph. An operating-point
 sweep gave the slope of vpr as 39.5 mV per e-fold at 30 to 100 pA, 30.7 at 1 to 3 pA and 20.8 at 0.3 to 1 pA. It
 sets the lowest usable photocurrent at the hot corners near 3 pA (13.2 to 13.9 points there).
+
+## Planted faults
+
+**A follower slip that no row saw.** The first candidate for the second circuit fault, one follower sink unit
+drawn w=8 l=1 in place of w=1 l=8, raised static power only to 187.8 nW against the 220 nW limit: the short unit
+carries about 26 nA, far from the 64 times its master that weak inversion would give. The fault now swaps W and L
+of the photoreceptor load, which adds about 87 nA (297.4 nW at tt).
+
+**Cc on vss stops the noise bench.** The noise bench checks the integrated shot noise against the single-pole
+estimate for a 40 fF Cc from pd to vpr, so a slip in Cc's wiring stops the run (0.48 mV against 0.26 mV) rather
+than moving noise_vpr. The fault with Cc on vss is therefore caught by photoreceptor_stability (27.0% at tt
+and 1 nA, limit 20%).
