@@ -115,14 +115,18 @@ def need(figures, names, run):
     return [figures[name] for name in names]
 
 
-def deck_params(path, root):
-    """The .param values of a plain include such as benches/references.spice."""
+def deck_params(path, root, names=("vref", "window_on", "window_off")):
+    """Plain .param values of an include such as benches/references.spice."""
     values = {}
     with open(os.path.join(root, path)) as handle:
         for line in handle:
             if line.lower().startswith(".param"):
-                for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\b", line):
-                    values[name] = float(value)
+                for name, text in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line):
+                    if name in names:
+                        values[name] = value(text)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"{path} sets no {', '.join(missing)}")
     return values
 
 
