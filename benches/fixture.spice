@@ -8,14 +8,14 @@ Iib_pr ib_pr 0 10n
 Iib_sf vdd ib_sf 1n
 Iib_amp vdd ib_amp 2n
 Iib_cmp vdd ib_cmp 1n
-.param ib_hold=0.2n
-Iib_hold vdd ib_hold {ib_hold}
+.param ib_refr=0.2n
+Iib_refr vdd ib_refr {ib_refr}
 
 * reference through 100 kOhm
 Vvref vref_source 0 {vref}
 Rvref vref_source vref 100k
 
-Xpixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_hold vdd 0 pixel
+Xpixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_refr vdd 0 pixel
 Con on 0 10f
 Coff off 0 10f
 

@@ -1,8 +1,8 @@
-.subckt pixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_hold vdd vss
+.subckt pixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_refr vdd vss
 xphotoreceptor pd vpr ib_pr vdd vss photoreceptor
 xfollower vpr vsf ib_sf vdd vss follower
 xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd vss core
-xreset on_raw off_raw rst rst_b on off ib_hold vdd vss reset
+xreset on_raw off_raw rst rst_b on off ib_refr vdd vss reset
 
 * wire estimates between blocks
 Cwire_vpr vpr vss 1f

@@ -107,7 +107,7 @@ were read. Two crossings became corners: fs at 1.62 V and 0 C, and ff at 1.62 V 
        photoreceptor is still settling, and the stored level is about 2.4 points short, so the return step needs
        about 19.3 points against an OFF threshold of 16.9.
      - serious
-     - A hold of 210 to 285 us over the corners (ib_hold 0.2 nA) against the slow pole at 10 pA, chosen over a
+     - A hold of 210 to 285 us over the corners (ib_refr 0.2 nA) against the slow pole at 10 pA, chosen over a
        smaller Cc (noise and overshoot) and a lower centre; the window recentred to 53 mV.
      - function at fs_1v62_0c (steps bench at 10 pA, 100 pA and 1 nA).
    * - 12
@@ -138,7 +138,7 @@ were read. Two crossings became corners: fs at 1.62 V and 0 C, and ff at 1.62 V 
      - The hold sets the refractory period, the event pulse width and the highest event rate, and none of them is
        documented.
      - minor
-     - The datasheet states the hold and the highest event rate against ib_hold and corner.
+     - The datasheet states the hold and the highest event rate against ib_refr and corner.
      - ``make curves`` and the datasheet.
 
 Review of the plan for the drawn core

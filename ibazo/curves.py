@@ -60,7 +60,7 @@ def plan(corner_names, jobs, out):
         for kind, benches, at in (
             # steps first, since its 1 pA run is the longest of the sweep
             ("sweep", ["steps", "ramps"], [f"iph={listed(CURRENTS, ',')}"]),
-            ("hold", ["ramps"], [f"iph={number(HOLD_PHOTOCURRENT)}", f"ib_hold={listed(HOLD_CURRENTS, ',')}"]),
+            ("hold", ["ramps"], [f"iph={number(HOLD_PHOTOCURRENT)}", f"ib_refr={listed(HOLD_CURRENTS, ',')}"]),
             ("noise", ["noise"], [f"iph={number(NOISE_PHOTOCURRENT)}"]),
         ):
             name = f"{corner}_{kind}"
@@ -157,8 +157,8 @@ def holds(runs, latency, failures):
         if run["kind"] != "hold":
             continue
         for current in HOLD_CURRENTS:
-            folder = bench_folder(run, "ramps", ib_hold=current, iph=HOLD_PHOTOCURRENT)
-            row = {"corner": run["corner"], "ib_hold_a": number(current), "iph_a": number(HOLD_PHOTOCURRENT)}
+            folder = bench_folder(run, "ramps", ib_refr=current, iph=HOLD_PHOTOCURRENT)
+            row = {"corner": run["corner"], "ib_refr_a": number(current), "iph_a": number(HOLD_PHOTOCURRENT)}
             try:
                 hold, pulse = hold_times(extract.load(os.path.join(folder, "ramps.raw"), "ramps"))
                 step = quickest.get(run["corner"], {})
@@ -294,7 +294,7 @@ def record(out, runs, corner_table, failures, totals, event, seconds):
         "",
         f"Written by `make curves` (ibazo/curves.py) at commit {commit()}. Every run is `signoff sim` of {CONFIG}",
         "with --samples 0, so the pixel benches simulate the extracted core with the schematic photoreceptor, follower",
-        "and reset, and the noise bench the schematic photoreceptor and follower. The bench fixture feeds ib_hold",
+        "and reset, and the noise bench the schematic photoreceptor and follower. The bench fixture feeds ib_refr",
         "0.2 nA unless a run sets it.",
         "",
         "| Corner | Process | Supply (V) | Temperature (C) | Passives |",
@@ -306,7 +306,7 @@ def record(out, runs, corner_table, failures, totals, event, seconds):
     lines += [
         "",
         f"Photocurrents of the sweep: {listed(CURRENTS)} A.",
-        f"Hold: ramps at {number(HOLD_PHOTOCURRENT)} A with ib_hold {listed(HOLD_CURRENTS)} A.",
+        f"Hold: ramps at {number(HOLD_PHOTOCURRENT)} A with ib_refr {listed(HOLD_CURRENTS)} A.",
         f"Noise: {number(NOISE_PHOTOCURRENT)} A.",
         f"Event waveforms: steps at {WAVEFORM_CORNER} and {number(WAVEFORM_PHOTOCURRENT)} A.",
         "",
@@ -370,7 +370,7 @@ def collect(out, runs, corner_table, seconds):
     event, timing = waveforms(runs, failures)
     write_csv(os.path.join(out, "thresholds.csv"), thresholds, ["corner", "iph_a", *THRESHOLD_FIGURES, "run"])
     write_csv(os.path.join(out, "latency.csv"), latency, ["corner", "iph_a", *LATENCY_FIGURES, "run"])
-    write_csv(os.path.join(out, "hold.csv"), hold, ["corner", "ib_hold_a", "iph_a", *HOLD_FIGURES, "run"])
+    write_csv(os.path.join(out, "hold.csv"), hold, ["corner", "ib_refr_a", "iph_a", *HOLD_FIGURES, "run"])
     write_csv(os.path.join(out, "noise.csv"), noise, ["corner", "frequency_hz", "vpr_psd_v2_per_hz", "run"])
     write_csv(os.path.join(out, "waveforms.csv"), event, [*WAVEFORM_COLUMNS, "run"])
     record(out, runs, corner_table, failures, totals, timing, seconds)

@@ -25,8 +25,8 @@ MODEL = "model"
 
 # name, label, simulated netlist, parameter that picks the value (else the worst), digits
 RESULTS = [
-    ("threshold_sigma_on_corners", "ON threshold sigma, 100 pA, 30 samples", EXTRACTED, None, 2),
-    ("threshold_sigma_off_corners", "OFF threshold sigma, 100 pA, 30 samples", EXTRACTED, None, 2),
+    ("threshold_sigma_on", "ON threshold sigma, 100 pA, 30 samples", EXTRACTED, None, 2),
+    ("threshold_sigma_off", "OFF threshold sigma, 100 pA, 30 samples", EXTRACTED, None, 2),
     ("threshold_on", "ON threshold, 10 pA", EXTRACTED, "iph=1e-11", 1),
     ("threshold_on", "ON threshold, 1 nA", EXTRACTED, "iph=1e-09", 1),
     ("threshold_off", "OFF threshold, 10 pA", EXTRACTED, "iph=1e-11", 1),
@@ -58,7 +58,7 @@ MODEL_FIGURES = [
     "noise_event_rate_per_s",
     "mv_per_point",
 ] + [f"{kind}_{polarity}_{current}_points" for kind in KINDS for polarity in POLARITIES for current, _ in CURRENTS]
-BIAS_PORTS = ("ib_pr", "ib_sf", "ib_amp", "ib_cmp", "ib_hold", "vref", "von, voff")
+BIAS_PORTS = ("ib_pr", "ib_sf", "ib_amp", "ib_cmp", "ib_refr", "vref", "von, voff")
 BIAS_HEADER = "| Port | Bench value | Master and ratio |"
 
 
@@ -257,7 +257,7 @@ class Inputs:
         try:
             self.thresholds = self.curve("thresholds.csv", ["iph_a", "threshold_on", "threshold_off"])
             self.latency = self.curve("latency.csv", ["iph_a", "latency_on_2x_us", "latency_off_2x_us", "wrong_events"])
-            self.hold = self.curve("hold.csv", ["ib_hold_a", "hold_us", "pulse_us", "latency_2x_us", "max_rate_per_s"])
+            self.hold = self.curve("hold.csv", ["ib_refr_a", "hold_us", "pulse_us", "latency_2x_us", "max_rate_per_s"])
             self.curve("noise.csv", ["frequency_hz", "vpr_psd_v2_per_hz"])
             curves.load(curves_folder, "waveforms.csv", ["time_us", "contrast_points", "vdiff_v", "rst_v", "on_v"])
         except curves.CurvesError as error:
@@ -302,7 +302,7 @@ def design():
         "inverting input and C2 (one unit) in its feedback, turns the change of vsf since the last reset into vdiff,",
         "amplified by about C1/C2 and inverted, so that more light lowers vdiff. The ON comparator fires when vdiff falls",
         "below von, the OFF comparator when it rises above voff. Either sets a latch in the reset block, which drives the",
-        "event output and closes the switch across C2 for the hold time that ib_hold sets. The amplifier then sits in",
+        "event output and closes the switch across C2 for the hold time that ib_refr sets. The amplifier then sits in",
         "unity gain, and C1 stores the level of vsf with the amplifier's offset (auto-zeroing), so the next event counts",
         "from there. The switch opens slowly, so that the amplifier takes back most of the switch's channel charge.",
         "The core (amplifier, capacitor array, switch, both comparators and their bias masters) is drawn; the",
@@ -339,8 +339,7 @@ def results(inputs):
         "photoreceptor, follower and reset; rows marked schematic simulate the schematic photoreceptor and follower",
         "alone; rows marked model compare the model with the transistors. signoff's own table calls",
         f"{met} of its {len(table)} rows \"met on the schematic\", since three of the four blocks have no layout. The",
-        "sigma rows use 30 fixed-seed samples at each corner; they are the rows threshold_sigma_on_corners and",
-        f"threshold_sigma_off_corners of {CONFIG}, since the locked sigma rows run at tt alone.",
+        "sigma rows use 30 fixed-seed samples at each corner.",
     )
     corner_rows = [
         [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", "typical")]
@@ -382,8 +381,8 @@ def results(inputs):
 
 
 def spread(inputs):
-    sigma_on = inputs.pixel("threshold_sigma_on_corners")
-    sigma_off = inputs.pixel("threshold_sigma_off_corners")
+    sigma_on = inputs.pixel("threshold_sigma_on")
+    sigma_off = inputs.pixel("threshold_sigma_off")
     lines = ["## Threshold spread", ""]
     lines += paragraph(
         "The model bench of the sign-off run predicts each corner's spread over a full array from its block runs and",
@@ -426,29 +425,29 @@ def spread(inputs):
 
 def pivot(inputs, column):
     rows = []
-    for level in sorted({row["ib_hold_a"] for row in inputs.hold}):
+    for level in sorted({row["ib_refr_a"] for row in inputs.hold}):
         cells = []
         for corner in inputs.corners:
-            chosen = [row[column] for row in inputs.hold if row["corner"] == corner and row["ib_hold_a"] == level]
+            chosen = [row[column] for row in inputs.hold if row["corner"] == corner and row["ib_refr_a"] == level]
             if not chosen:
-                raise DatasheetError(f"hold.csv has no {column} at {corner} and ib_hold {level:g} A")
+                raise DatasheetError(f"hold.csv has no {column} at {corner} and ib_refr {level:g} A")
             cells.append(f"{chosen[0]:.0f}")
         design = " (design)" if math.isclose(level, DESIGN_HOLD) else ""
         rows.append([f"{1e9 * level:g}{design}", *cells])
-    return table_lines(["ib_hold (nA)", *inputs.corners], rows)
+    return table_lines(["ib_refr (nA)", *inputs.corners], rows)
 
 
 def hold(inputs):
-    design = [row for row in inputs.hold if math.isclose(row["ib_hold_a"], DESIGN_HOLD)]
+    design = [row for row in inputs.hold if math.isclose(row["ib_refr_a"], DESIGN_HOLD)]
     if not design:
-        raise DatasheetError(f"hold.csv has no row at the design ib_hold of {1e9 * DESIGN_HOLD:g} nA")
+        raise DatasheetError(f"hold.csv has no row at the design ib_refr of {1e9 * DESIGN_HOLD:g} nA")
     low, high = span(design, "hold_us")
     shorter = [row["hold_us"] - row["pulse_us"] for row in inputs.hold]
     lines = ["## Hold time and event rate", ""]
     lines += paragraph(
         "The hold is the time that rst stays above half the supply after an event, and it is also the refractory",
         "period. The largest event rate is one over the longest hold plus the longer 2x latency at 1 nA of the same",
-        "corner. Both come from `make curves` (ramps at 1 nA for the hold, steps at 1 nA and ib_hold 0.2 nA for the",
+        "corner. Both come from `make curves` (ramps at 1 nA for the hold, steps at 1 nA and ib_refr 0.2 nA for the",
         "latency), on the extracted core with the schematic reset block.",
     )
     lines += paragraph("Hold in us:") + pivot(inputs, "hold_us")
@@ -456,7 +455,7 @@ def hold(inputs):
     lines += paragraph(
         f"At the design value of {1e9 * DESIGN_HOLD:g} nA the hold is {low:.0f} to {high:.0f} us over the corners.",
         f"The event pulse is {min(shorter):.0f} to {max(shorter):.0f} us shorter than the hold: rst then falls slowly",
-        "to half the supply, at a rate that ib_hold also sets.",
+        "to half the supply, at a rate that ib_refr also sets.",
     )
     if not inputs.with_model:
         return lines

@@ -11,7 +11,7 @@ CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
 
 def test_run_folder_names_follow_signoff():
     assert curves.run_folder("tt", iph=1e-9) == "tt_iph_1e-09"
-    assert curves.run_folder("ss_1v62_0c", iph=1e-9, ib_hold=5e-10) == "ss_1v62_0c_ib_hold_5e-10_iph_1e-09"
+    assert curves.run_folder("ss_1v62_0c", iph=1e-9, ib_refr=5e-10) == "ss_1v62_0c_ib_refr_5e-10_iph_1e-09"
 
 
 def test_plan_runs_each_corner_once_per_kind():
@@ -21,7 +21,7 @@ def test_plan_runs_each_corner_once_per_kind():
     assert hold[:5] == ["signoff", "sim", "signoff/ibazo.toml", "ramps", "--corner"]
     assert "--samples" in hold and hold[hold.index("--samples") + 1] == "0"
     assert hold[hold.index("-j") + 1] == "4"
-    assert ["--at", "iph=1e-09", "--at", "ib_hold=1e-10,2e-10,5e-10,1e-09"] == hold[hold.index("--at") : hold.index("--at") + 4]
+    assert ["--at", "iph=1e-09", "--at", "ib_refr=1e-10,2e-10,5e-10,1e-09"] == hold[hold.index("--at") : hold.index("--at") + 4]
     assert hold[-2:] == ["--out", "build/curves/runs/tt_hold"]
 
 
@@ -79,8 +79,8 @@ def test_a_failed_run_is_recorded(tmp_path):
 
 
 def test_load_reads_numbers():
-    rows = curves.load(str(CURVES), "hold.csv", ["ib_hold_a", "hold_us"], CORNERS)
-    assert rows[1]["ib_hold_a"] == 2e-10 and rows[1]["hold_us"] == 300.0
+    rows = curves.load(str(CURVES), "hold.csv", ["ib_refr_a", "hold_us"], CORNERS)
+    assert rows[1]["ib_refr_a"] == 2e-10 and rows[1]["hold_us"] == 300.0
 
 
 def test_load_fails_on_a_missing_corner(tmp_path):

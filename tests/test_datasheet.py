@@ -44,7 +44,7 @@ def test_known_values_give_the_table_lines(case):
     assert "| 0.2 (design) | 300 | 310 | 320 | 330 | 340 |" in lines
     assert "| tt | 0.50 | 2.00 | 0.01 |" in lines
     assert any("5916 um2" in line for line in lines)
-    assert "| ib_hold | in | 0.2 nA pushed in | nfet master, 1:1 hold ramp |" in lines
+    assert "| ib_refr | in | 0.2 nA pushed in | nfet master, 1:1 hold ramp |" in lines
 
 
 def test_missed_stretch_row_is_marked(case):

@@ -26,7 +26,8 @@ Rvref vref_source vref 100k
 Iib_sf vdd ib_sf 1n
 Iib_amp vdd ib_amp 2n
 Iib_cmp vdd ib_cmp 1n
-Iib_hold vdd ib_hold 0.2n
+.param ib_refr=0.2n
+Iib_refr vdd ib_refr {ib_refr}
 
 * vpr: settle, one forced OFF and one ON event, ramp up and down
 Vvpr vpr 0 PWL(0 {vpr_level} {t_prime} {vpr_level} {t_prime + 10u} {vpr_level - prime_depth}
@@ -36,7 +37,7 @@ Vwindow window 0 PWL(0 0 {t_ramp} 0 {t_ramp + 1n} 1)
 
 Xsf vpr vsf ib_sf vdd 0 follower
 Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd 0 core
-Xreset on_raw off_raw rst rst_b on off ib_hold vdd 0 reset
+Xreset on_raw off_raw rst rst_b on off ib_refr vdd 0 reset
 Con on 0 10f
 Coff off 0 10f
 

@@ -37,8 +37,8 @@ def pixel_values():
     for index, corner in enumerate(CORNERS):
         step = 0.1 * index
         values += [
-            ("threshold_sigma_on_corners", f"{corner} iph=1e-10, sigma of 30 samples", 0.90 + 0.1 * step, "points"),
-            ("threshold_sigma_off_corners", f"{corner} iph=1e-10, sigma of 30 samples", 0.80 + 0.1 * step, "points"),
+            ("threshold_sigma_on", f"{corner} iph=1e-10, sigma of 30 samples", 0.90 + 0.1 * step, "points"),
+            ("threshold_sigma_off", f"{corner} iph=1e-10, sigma of 30 samples", 0.80 + 0.1 * step, "points"),
             ("threshold_on", f"{corner} iph=1e-11", 13.0 + step, "points"),
             ("threshold_on", f"{corner} iph=1e-09", 12.0 + step, "points"),
             ("threshold_off", f"{corner} iph=1e-11", 14.0 + step, "points"),
@@ -153,7 +153,7 @@ def curves(folder):
     )
     write_csv(
         folder / "hold.csv",
-        ["corner", "ib_hold_a", "iph_a", "hold_us", "hold_min_us", "hold_max_us", "pulse_us", "events", "latency_2x_us", "max_rate_per_s", "run"],
+        ["corner", "ib_refr_a", "iph_a", "hold_us", "hold_min_us", "hold_max_us", "pulse_us", "events", "latency_2x_us", "max_rate_per_s", "run"],
         hold,
     )
     write_csv(folder / "noise.csv", ["corner", "frequency_hz", "vpr_psd_v2_per_hz", "run"], noise)
@@ -197,7 +197,7 @@ def main(folder=HERE / "datasheet"):
         "| ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |\n"
         "| ib_amp | 2 nA pushed in | nfet master, 1:5 amplifier tail |\n"
         "| ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |\n"
-        "| ib_hold | 0.2 nA pushed in | nfet master, 1:1 hold ramp |\n"
+        "| ib_refr | 0.2 nA pushed in | nfet master, 1:1 hold ramp |\n"
         "| vref | 0.90 V | amplifier reference and reset level |\n"
         "| von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |\n"
     )

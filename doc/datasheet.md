@@ -18,7 +18,7 @@ follower buffers vpr onto vsf. The differencing amplifier, an OTA with C1 (15 MI
 input and C2 (one unit) in its feedback, turns the change of vsf since the last reset into vdiff, amplified by about
 C1/C2 and inverted, so that more light lowers vdiff. The ON comparator fires when vdiff falls below von, the OFF
 comparator when it rises above voff. Either sets a latch in the reset block, which drives the event output and
-closes the switch across C2 for the hold time that ib_hold sets. The amplifier then sits in unity gain, and C1
+closes the switch across C2 for the hold time that ib_refr sets. The amplifier then sits in unity gain, and C1
 stores the level of vsf with the amplifier's offset (auto-zeroing), so the next event counts from there. The switch
 opens slowly, so that the amplifier takes back most of the switch's channel charge. The core (amplifier, capacitor
 array, switch, both comparators and their bias masters) is drawn; the photoreceptor, the follower and the reset
@@ -39,7 +39,7 @@ bias table in README.md.
 | ib_sf | in | 1 nA pushed in | nfet master, 1:5 follower sink |
 | ib_amp | in | 2 nA pushed in | nfet master, 1:5 amplifier tail |
 | ib_cmp | in | 1 nA pushed in | nfet master, 1:10 into each comparator tail |
-| ib_hold | in | 0.2 nA pushed in | nfet master, 1:1 hold ramp, and 0.2 nA into each of the two release limiters |
+| ib_refr | in | 0.2 nA pushed in | nfet master, 1:1 hold ramp, and 0.2 nA into each of the two release limiters |
 | vref | in | 0.90 V | amplifier reference and reset level |
 | von, voff | in | vref - 53 mV, vref + 53 mV | comparator thresholds |
 | on, off | out | pulses to the supply, 10 fF load | events, active high, one hold long |
@@ -140,12 +140,12 @@ array that miss a 20% step or fire on a 5% step, in percent:
 
 The hold is the time that rst stays above half the supply after an event, and it is also the refractory period. The
 largest event rate is one over the longest hold plus the longer 2x latency at 1 nA of the same corner. Both come
-from `make curves` (ramps at 1 nA for the hold, steps at 1 nA and ib_hold 0.2 nA for the latency), on the extracted
+from `make curves` (ramps at 1 nA for the hold, steps at 1 nA and ib_refr 0.2 nA for the latency), on the extracted
 core with the schematic reset block.
 
 Hold in us:
 
-| ib_hold (nA) | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
+| ib_refr (nA) | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|
 | 0.1 | 628 | 631 | 664 | 483 | 540 |
 | 0.2 (design) | 313 | 315 | 320 | 240 | 260 |
@@ -154,7 +154,7 @@ Hold in us:
 
 Largest event rate in events/s:
 
-| ib_hold (nA) | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
+| ib_refr (nA) | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|
 | 0.1 | 1550 | 1540 | 1466 | 2000 | 1792 |
 | 0.2 (design) | 3026 | 3006 | 2961 | 3893 | 3598 |
@@ -162,7 +162,7 @@ Largest event rate in events/s:
 | 1 | 12603 | 12480 | 12616 | 15694 | 14866 |
 
 At the design value of 0.2 nA the hold is 240 to 320 us over the corners. The event pulse is 6 to 69 us shorter than
-the hold: rst then falls slowly to half the supply, at a rate that ib_hold also sets.
+the hold: rst then falls slowly to half the supply, at a rate that ib_refr also sets.
 
 The model bench of the sign-off run turns the .noise spectrum into the noise at vdiff and a rate of threshold
 crossings of Gaussian noise, the events that a pixel fires in constant light. The vpr figure is the noise row of the

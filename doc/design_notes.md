@@ -67,7 +67,7 @@ could never set. A third inverter fixes the sense.
 **Hold shorter than the photoreceptor's settling at 10 pA.** At fs_1v62_0c a +20% step at 10 pA fired after
 183 us and the 110 us hold ended while the photoreceptor (slow pole about 140 us there) was still moving, so the
 stored level was 2.4 points short and the return step was missed. The hold is now 210 to 285 us over the corners
-(ib_hold 0.2 nA), which leaves 0.6 to 1.2 points unsettled after the step. A 20 fF Cc would halve the pole but
+(ib_refr 0.2 nA), which leaves 0.6 to 1.2 points unsettled after the step. A 20 fF Cc would halve the pole but
 raised the noise at ff_1v98_70c from 0.63 to 0.77 mV and the overshoot from 3.0 to 8.9%, and a lower centre
 alone would have pushed the hot 1 nA thresholds under 11 points.
 

@@ -8,6 +8,6 @@
 | ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |
 | ib_amp | 2 nA pushed in | nfet master, 1:5 amplifier tail |
 | ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |
-| ib_hold | 0.2 nA pushed in | nfet master, 1:1 hold ramp |
+| ib_refr | 0.2 nA pushed in | nfet master, 1:1 hold ramp |
 | vref | 0.90 V | amplifier reference and reset level |
 | von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |

@@ -1,9 +1,9 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ON threshold sigma at 100 pA, mismatch, at each corner, extracted core | at most 2.5 | 0.94 | points | tt | 0.9 | 0.94 | met on the schematic |
-| ON threshold sigma at 100 pA at each corner, stretch | at most 1.5 | 0.94 | points | tt | 0.9 | 0.94 | met on the schematic (stretch) |
-| OFF threshold sigma at 100 pA, mismatch, at each corner, extracted core | at most 2.5 | 0.84 | points | tt | 0.8 | 0.84 | met on the schematic |
-| OFF threshold sigma at 100 pA at each corner, stretch | at most 1.5 | 0.84 | points | tt | 0.8 | 0.84 | met on the schematic (stretch) |
+| ON threshold sigma at 100 pA, mismatch, every corner, extracted core | at most 2.5 | 0.94 | points | tt | 0.9 | 0.94 | met on the schematic |
+| ON threshold sigma at 100 pA, stretch | at most 1.5 | 0.94 | points | tt | 0.9 | 0.94 | met on the schematic (stretch) |
+| OFF threshold sigma at 100 pA, mismatch, every corner, extracted core | at most 2.5 | 0.84 | points | tt | 0.8 | 0.84 | met on the schematic |
+| OFF threshold sigma at 100 pA, stretch | at most 1.5 | 0.84 | points | tt | 0.8 | 0.84 | met on the schematic (stretch) |
 | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 13.4 | points | tt | 12 | 13.4 | met on the schematic |
 | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 14.4 | points | tt | 13 | 14.4 | met on the schematic |
 | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 17.4 | us | tt | 17 | 17.4 | met on the schematic |
