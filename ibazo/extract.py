@@ -13,11 +13,15 @@ POINTS = 100.0
 SMALL_STEP_POINTS = 10.0
 LARGE_STEP_POINTS = 50.0
 FLAT_TOLERANCE = 1e-7
+# the switch counts as open again once rst is below the nfet's threshold
+REOPENED_VOLTS = 0.3
+FIRING_EVENTS = 3
 
 # contrast is ln of the photocurrent over its bench value; window is high over the judged
 # part of the record, so events while settling and priming are ignored
 NODES = {
     "ramps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
+    "refractory": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
     "steps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
     "idle": ("window", "vdd", "on", "off"),
     "startup": ("contrast", "window", "vdd", "on", "off"),
@@ -85,6 +89,27 @@ def residues_mv(record):
     releases = releases[(releases >= record.start) & (releases <= record.end)]
     difference = record.vdiff - record.vref
     return [1e3 * value_at(record, difference, when) for when in releases]
+
+
+def refractory_times(record):
+    """Time from each judged event to rst falling below REOPENED_VOLTS, in s, and the count of
+    events followed by another before the switch reopened. The last event may still be in reset
+    when the record ends."""
+    found = judged(record, events(record))
+    reopened = crossings(record.time, record.rst, REOPENED_VOLTS, rising=False)
+    times = []
+    retriggered = 0
+    for index, (when, _) in enumerate(found):
+        later = reopened[reopened > when]
+        following = found[index + 1][0] if index + 1 < len(found) else None
+        if len(later) == 0:
+            retriggered += following is not None
+            continue
+        if following is not None and following < later[0]:
+            retriggered += 1
+            continue
+        times.append(later[0] - when)
+    return times, retriggered
 
 
 def ramp_thresholds(record):
@@ -218,7 +243,14 @@ def figures(mode, record):
             ("events_on", len(on)),
             ("events_off", len(off)),
         ]
-        return out + residue_figures(record), []
+        return out + refractory_figures(*refractory_times(record)) + residue_figures(record), []
+    if mode == "refractory":
+        times, retriggered = refractory_times(record)
+        if retriggered:
+            raise ExtractError(f"{retriggered} events fired again before the switch reopened")
+        if len(times) < FIRING_EVENTS:
+            raise ExtractError(f"{len(times)} events with a measured refractory period, fewer than {FIRING_EVENTS}")
+        return refractory_figures(times, retriggered) + residue_figures(record), []
     if mode == "steps":
         results, wrong_before, wrong = judged_steps(record)
         out = [("step_count", len(results)), ("wrong_events", wrong)]
@@ -230,6 +262,18 @@ def figures(mode, record):
         _, wrong_before, wrong = judged_steps(record)
         return [("wrong", wrong), ("events_before_step", wrong_before)], []
     raise ExtractError(f"unknown bench {mode}; known: {', '.join(NODES)}")
+
+
+def refractory_figures(times, retriggered):
+    out = [("refractory_retriggered", retriggered)]
+    if not times:
+        return out
+    return out + [
+        ("refractory_us", 1e6 * np.mean(times)),
+        ("refractory_min_us", 1e6 * min(times)),
+        ("refractory_max_us", 1e6 * max(times)),
+        ("refractory_events", len(times)),
+    ]
 
 
 def residue_figures(record):
