@@ -1,9 +1,10 @@
 CORNER ?= tt
 SEED ?= 7
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/ibazo.limits.toml', 'rb'))['corner']))")
-CROSSINGS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('crossings/crossings.toml', 'rb'))['corner']))")
+CORNERS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/ibazo.limits.toml', 'rb'))['corner']))")
+CROSSINGS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('crossings/crossings.toml', 'rb'))['corner']))")
 PACKAGES := numpy scipy matplotlib pytest klayout
 GDS := build/gds/core.gds
 
@@ -57,8 +58,12 @@ check: packages test $(GDS)
 test: packages
 	$(PYTHON) -m pytest -q tests
 
+# Debian's own python3 is externally managed, so every Python step runs in this environment,
+# signoff's post scripts and the model bench too.
 packages:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet $(PACKAGES)
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, klayout.db" 2>/dev/null || { \
+	    python3 -m venv $(VENV) && \
+	    $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES); }
 
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2;; esac
