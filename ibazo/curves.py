@@ -1,4 +1,4 @@
-"""The recorded sweep of `make curves`, outside CI: thresholds, latency, noise, one event and the hold."""
+"""The recorded sweep of `make curves`, outside CI: thresholds, latency, noise, one event and the refractory period."""
 
 import argparse
 import csv
@@ -17,8 +17,9 @@ from ibazo import extract
 CONFIG = "signoff/ibazo.toml"
 LIMITS = "signoff/ibazo.limits.toml"
 CURRENTS = [1e-12, 3e-12, 1e-11, 3e-11, 1e-10, 3e-10, 1e-9, 3e-9, 1e-8]
-HOLD_CURRENTS = [1e-10, 2e-10, 5e-10, 1e-9]
-HOLD_PHOTOCURRENT = 1e-9
+# the refractory table of the README, smallest to largest
+REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9]
+DEFAULT_REFRACTORY_CURRENT = 2e-10
 NOISE_PHOTOCURRENT = 1e-10
 WAVEFORM_CORNER = "tt"
 WAVEFORM_PHOTOCURRENT = 1e-10
@@ -28,7 +29,8 @@ WAVEFORM_AFTER = 100e-6
 THRESHOLD_FIGURES = ("threshold_on", "threshold_off", "events_on", "events_off", "residue_mv")
 LATENCY_FIGURES = ("latency_on_2x_us", "latency_off_2x_us", "latency_on_20_us", "latency_off_20_us", "wrong_events")
 NOISE_FIGURES = ("vpr_rms_mv", "noise_circuit_mv", "noise_shot_mv", "noise_ktc_mv")
-HOLD_FIGURES = ("hold_us", "hold_min_us", "hold_max_us", "pulse_us", "events", "latency_2x_us", "max_rate_per_s")
+REFRACTORY_FIGURES = ("refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events", "residue_mv")
+RATE_FIGURES = ("interval_min_us", "max_rate_per_s")
 WAVEFORM_COLUMNS = ("time_us", "contrast_points", "vdiff_v", "vref_v", "rst_v", "on_v")
 
 
@@ -60,7 +62,7 @@ def plan(corner_names, jobs, out):
         for kind, benches, at in (
             # steps first, since its 1 pA run is the longest of the sweep
             ("sweep", ["steps", "ramps"], [f"iph={listed(CURRENTS, ',')}"]),
-            ("hold", ["ramps"], [f"iph={number(HOLD_PHOTOCURRENT)}", f"ib_refr={listed(HOLD_CURRENTS, ',')}"]),
+            ("refractory", ["refractory"], [f"ib_refr={listed(REFRACTORY_CURRENTS, ',')}"]),
             ("noise", ["noise"], [f"iph={number(NOISE_PHOTOCURRENT)}"]),
         ):
             name = f"{corner}_{kind}"
@@ -127,60 +129,36 @@ def thresholds_and_latency(runs, failures):
     return thresholds, latency
 
 
-def hold_times(record):
-    """Time that rst stays above half the supply after each judged event, and the event pulse widths, in s."""
-    half = 0.5 * record.vdd
-    rises = extract.crossings(record.time, record.rst, half, rising=True)
-    falls = extract.crossings(record.time, record.rst, half, rising=False)
-    holds = []
-    for rise in rises[(rises >= record.start) & (rises <= record.end)]:
-        later = falls[falls > rise]
-        if len(later):
-            holds.append(later[0] - rise)
-    pulses = []
-    for signal in (record.on, record.off):
-        starts = extract.crossings(record.time, signal, half, rising=True)
-        ends = extract.crossings(record.time, signal, half, rising=False)
-        for start in starts[(starts >= record.start) & (starts <= record.end)]:
-            later = ends[ends > start]
-            if len(later):
-                pulses.append(later[0] - start)
-    if not holds or not pulses:
-        raise CurvesError("no complete reset in the judged window")
-    return holds, pulses
+def shortest_interval(record):
+    """Shortest time between two judged events, in s."""
+    found = [when for when, _ in extract.judged(record, extract.events(record))]
+    if len(found) < 2:
+        raise CurvesError("fewer than two events in the judged window")
+    return float(np.min(np.diff(found)))
 
 
-def holds(runs, latency, failures):
-    quickest = {row["corner"]: row for row in latency if row["iph_a"] == number(HOLD_PHOTOCURRENT)}
+def refractory_periods(runs, failures):
     rows = []
     for run in runs:
-        if run["kind"] != "hold":
+        if run["kind"] != "refractory":
             continue
-        for current in HOLD_CURRENTS:
-            folder = bench_folder(run, "ramps", ib_refr=current, iph=HOLD_PHOTOCURRENT)
-            row = {"corner": run["corner"], "ib_refr_a": number(current), "iph_a": number(HOLD_PHOTOCURRENT)}
+        for current in REFRACTORY_CURRENTS:
+            folder = bench_folder(run, "refractory", ib_refr=current)
+            row = {"corner": run["corner"], "ib_refr_a": number(current)}
             try:
-                hold, pulse = hold_times(extract.load(os.path.join(folder, "ramps.raw"), "ramps"))
-                step = quickest.get(run["corner"], {})
-                if step.get("latency_on_2x_us", "") == "" or step.get("latency_off_2x_us", "") == "":
-                    raise CurvesError(f"no 2x latency at {run['corner']} and {number(HOLD_PHOTOCURRENT)} A")
-                slowest = max(step["latency_on_2x_us"], step["latency_off_2x_us"])
-                row.update(
-                    {
-                        "hold_us": 1e6 * np.mean(hold),
-                        "hold_min_us": 1e6 * min(hold),
-                        "hold_max_us": 1e6 * max(hold),
-                        "pulse_us": 1e6 * np.mean(pulse),
-                        "events": len(hold),
-                        "latency_2x_us": slowest,
-                        "max_rate_per_s": 1.0 / (max(hold) + 1e-6 * slowest),
-                    }
-                )
+                record = extract.load(os.path.join(folder, "refractory.raw"), "refractory")
+                figures, _ = extract.figures("refractory", record)
+                row.update(take(dict(figures), REFRACTORY_FIGURES, folder))
+                interval = shortest_interval(record)
+                row.update({"interval_min_us": 1e6 * interval, "max_rate_per_s": 1.0 / interval})
             except (CurvesError, extract.ExtractError) as error:
                 failures.append(f"{folder}: {error}")
-                row.update({name: "" for name in HOLD_FIGURES})
+                row.update({name: "" for name in REFRACTORY_FIGURES + RATE_FIGURES})
             row["run"] = folder
             rows.append(row)
+        periods = [row["refractory_us"] for row in rows if row["corner"] == run["corner"]]
+        if "" not in periods and any(later >= earlier for earlier, later in zip(periods, periods[1:])):
+            failures.append(f"{run['corner']}: the refractory period does not fall with every step of ib_refr")
     return rows
 
 
@@ -306,7 +284,7 @@ def record(out, runs, corner_table, failures, totals, event, seconds):
     lines += [
         "",
         f"Photocurrents of the sweep: {listed(CURRENTS)} A.",
-        f"Hold: ramps at {number(HOLD_PHOTOCURRENT)} A with ib_refr {listed(HOLD_CURRENTS)} A.",
+        f"Refractory period: the refractory bench (1 nA) with ib_refr {listed(REFRACTORY_CURRENTS)} A.",
         f"Noise: {number(NOISE_PHOTOCURRENT)} A.",
         f"Event waveforms: steps at {WAVEFORM_CORNER} and {number(WAVEFORM_PHOTOCURRENT)} A.",
         "",
@@ -365,12 +343,12 @@ def missed_rows(runs):
 def collect(out, runs, corner_table, seconds):
     failures = []
     thresholds, latency = thresholds_and_latency(runs, failures)
-    hold = holds(runs, latency, failures)
+    refractory = refractory_periods(runs, failures)
     noise, totals = spectra(runs, failures)
     event, timing = waveforms(runs, failures)
     write_csv(os.path.join(out, "thresholds.csv"), thresholds, ["corner", "iph_a", *THRESHOLD_FIGURES, "run"])
     write_csv(os.path.join(out, "latency.csv"), latency, ["corner", "iph_a", *LATENCY_FIGURES, "run"])
-    write_csv(os.path.join(out, "hold.csv"), hold, ["corner", "ib_refr_a", "iph_a", *HOLD_FIGURES, "run"])
+    write_csv(os.path.join(out, "refractory.csv"), refractory, ["corner", "ib_refr_a", *REFRACTORY_FIGURES, *RATE_FIGURES, "run"])
     write_csv(os.path.join(out, "noise.csv"), noise, ["corner", "frequency_hz", "vpr_psd_v2_per_hz", "run"])
     write_csv(os.path.join(out, "waveforms.csv"), event, [*WAVEFORM_COLUMNS, "run"])
     record(out, runs, corner_table, failures, totals, timing, seconds)

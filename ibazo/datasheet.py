@@ -15,9 +15,8 @@ from ibazo import curves, extract
 LIMITS = "signoff/ibazo.limits.toml"
 CONFIG = "signoff/ibazo.toml"
 CORE_LIMITS = "signoff/core.limits.toml"
-PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png", "core_layout.png")
+PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png", "refractory.png", "core_layout.png")
 WIDTH = 116
-DESIGN_HOLD = 2e-10
 
 EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"
@@ -257,7 +256,7 @@ class Inputs:
         try:
             self.thresholds = self.curve("thresholds.csv", ["iph_a", "threshold_on", "threshold_off"])
             self.latency = self.curve("latency.csv", ["iph_a", "latency_on_2x_us", "latency_off_2x_us", "wrong_events"])
-            self.hold = self.curve("hold.csv", ["ib_refr_a", "hold_us", "pulse_us", "latency_2x_us", "max_rate_per_s"])
+            self.refractory = self.curve("refractory.csv", ["ib_refr_a", "refractory_us", "max_rate_per_s"])
             self.curve("noise.csv", ["frequency_hz", "vpr_psd_v2_per_hz"])
             curves.load(curves_folder, "waveforms.csv", ["time_us", "contrast_points", "vdiff_v", "rst_v", "on_v"])
         except curves.CurvesError as error:
@@ -423,42 +422,44 @@ def spread(inputs):
     return lines + table_lines(["Corner", "Misses a 20% step (%)", "Fires on a 5% step (%)"], rows)
 
 
-def pivot(inputs, column):
+def pivot(inputs, column, digits):
     rows = []
-    for level in sorted({row["ib_refr_a"] for row in inputs.hold}):
+    for level in sorted({row["ib_refr_a"] for row in inputs.refractory}):
         cells = []
         for corner in inputs.corners:
-            chosen = [row[column] for row in inputs.hold if row["corner"] == corner and row["ib_refr_a"] == level]
+            chosen = [row[column] for row in inputs.refractory if row["corner"] == corner and row["ib_refr_a"] == level]
             if not chosen:
-                raise DatasheetError(f"hold.csv has no {column} at {corner} and ib_refr {level:g} A")
-            cells.append(f"{chosen[0]:.0f}")
-        design = " (design)" if math.isclose(level, DESIGN_HOLD) else ""
-        rows.append([f"{1e9 * level:g}{design}", *cells])
+                raise DatasheetError(f"refractory.csv has no {column} at {corner} and ib_refr {level:g} A")
+            cells.append(f"{chosen[0]:.{digits}g}")
+        default = " (default)" if math.isclose(level, curves.DEFAULT_REFRACTORY_CURRENT) else ""
+        rows.append([f"{1e9 * level:g}{default}", *cells])
     return table_lines(["ib_refr (nA)", *inputs.corners], rows)
 
 
-def hold(inputs):
-    design = [row for row in inputs.hold if math.isclose(row["ib_refr_a"], DESIGN_HOLD)]
-    if not design:
-        raise DatasheetError(f"hold.csv has no row at the design ib_refr of {1e9 * DESIGN_HOLD:g} nA")
-    low, high = span(design, "hold_us")
-    shorter = [row["hold_us"] - row["pulse_us"] for row in inputs.hold]
-    lines = ["## Hold time and event rate", ""]
+def refractory(inputs):
+    default = [row for row in inputs.refractory if math.isclose(row["ib_refr_a"], curves.DEFAULT_REFRACTORY_CURRENT)]
+    if not default:
+        raise DatasheetError(f"refractory.csv has no row at the default ib_refr of {1e9 * curves.DEFAULT_REFRACTORY_CURRENT:g} nA")
+    low, high = span(default, "refractory_us")
+    lines = ["## Refractory period and event rate", ""]
     lines += paragraph(
-        "The hold is the time that rst stays above half the supply after an event, and it is also the refractory",
-        "period. The largest event rate is one over the longest hold plus the longer 2x latency at 1 nA of the same",
-        "corner. Both come from `make curves` (ramps at 1 nA for the hold, steps at 1 nA and ib_refr 0.2 nA for the",
-        "latency), on the extracted core with the schematic reset block.",
+        "The refractory period runs from an event's rising edge until the reset switch is open again (rst below 0.3 V),",
+        "and ib_refr alone sets it. It comes from `make curves`: the refractory bench at 1 nA, a ramp fast enough to",
+        "keep the pixel firing, on the extracted core with the schematic reset block. The largest event rate is one",
+        "over the shortest time between two events of the same run.",
     )
-    lines += paragraph("Hold in us:") + pivot(inputs, "hold_us")
-    lines += paragraph("Largest event rate in events/s:") + pivot(inputs, "max_rate_per_s")
+    lines += paragraph("Refractory period in us:") + pivot(inputs, "refractory_us", 3)
+    lines += ["![refractory](refractory.png)", ""]
+    lines += paragraph("Largest event rate in events/s:") + pivot(inputs, "max_rate_per_s", 3)
     lines += paragraph(
-        f"At the design value of {1e9 * DESIGN_HOLD:g} nA the hold is {low:.0f} to {high:.0f} us over the corners.",
-        f"The event pulse is {min(shorter):.0f} to {max(shorter):.0f} us shorter than the hold: rst then falls slowly",
-        "to half the supply, at a rate that ib_refr also sets.",
+        f"At the default of {1e9 * curves.DEFAULT_REFRACTORY_CURRENT:g} nA, which every locked row uses, the refractory",
+        f"period is {low:.0f} to {high:.0f} us over the corners.",
     )
-    if not inputs.with_model:
-        return lines
+    return lines
+
+
+def noise_events(inputs):
+    lines = ["## Noise events", ""]
     lines += paragraph(
         "The model bench of the sign-off run turns the .noise spectrum into the noise at vdiff and a rate of threshold",
         "crossings of Gaussian noise, the events that a pixel fires in constant light. The vpr figure is the noise row",
@@ -549,7 +550,10 @@ def document(signoff, curves_folder, out, readme="README.md", with_model=True):
     lines = header(inputs) + design() + pins(inputs) + results(inputs)
     if with_model:
         lines += spread(inputs)
-    lines += hold(inputs) + layout(inputs) + curve_section(inputs)
+    lines += refractory(inputs)
+    if with_model:
+        lines += noise_events(inputs)
+    lines += layout(inputs) + curve_section(inputs)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 
 SIZE = (6.4, 4.2)
 DPI = 100
-PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png")
+PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png", "refractory.png")
 
 
 def figure():
@@ -113,6 +113,24 @@ def noise(folder, corner_names, path):
     save(fig, path)
 
 
+def refractory(folder, corner_names, path):
+    rows = curves.load(folder, "refractory.csv", ["ib_refr_a", "refractory_us"], corner_names)
+    fig = figure()
+    axis = fig.add_subplot()
+    for index, corner in enumerate(corner_names):
+        chosen = by_corner(rows, corner, "ib_refr_a")
+        current = [row["ib_refr_a"] for row in chosen]
+        axis.loglog(current, [row["refractory_us"] for row in chosen], "o-", color=f"C{index}", markersize=3, label=corner)
+    axis.axvline(curves.DEFAULT_REFRACTORY_CURRENT, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("ib_refr (A)")
+    axis.set_ylabel("refractory period (us)")
+    axis.yaxis.set_major_formatter(ScalarFormatter())
+    axis.set_title("Event to reopened switch (rst below 0.3 V); dotted: the default ib_refr")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="best")
+    save(fig, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ibazo.plots")
     parser.add_argument("curves", nargs="?", default="build/curves")
@@ -124,6 +142,7 @@ def main(argv=None):
         latency(arguments.curves, corner_names, os.path.join(arguments.out, "latency.png"))
         event(arguments.curves, os.path.join(arguments.out, "event.png"))
         noise(arguments.curves, corner_names, os.path.join(arguments.out, "noise.png"))
+        refractory(arguments.curves, corner_names, os.path.join(arguments.out, "refractory.png"))
     except curves.CurvesError as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,12 @@
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from ibazo import curves, extract
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 CURVES = CASES / "datasheet" / "curves"
 CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
 
@@ -16,20 +18,32 @@ def test_run_folder_names_follow_signoff():
 
 def test_plan_runs_each_corner_once_per_kind():
     runs = curves.plan(["tt", "ff_1v62_70c"], 4, "build/curves")
-    assert [run["name"] for run in runs] == ["tt_sweep", "tt_hold", "tt_noise", "ff_1v62_70c_sweep", "ff_1v62_70c_hold", "ff_1v62_70c_noise"]
-    hold = runs[1]["command"]
-    assert hold[:5] == ["signoff", "sim", "signoff/ibazo.toml", "ramps", "--corner"]
-    assert "--samples" in hold and hold[hold.index("--samples") + 1] == "0"
-    assert hold[hold.index("-j") + 1] == "4"
-    assert ["--at", "iph=1e-09", "--at", "ib_refr=1e-10,2e-10,5e-10,1e-09"] == hold[hold.index("--at") : hold.index("--at") + 4]
-    assert hold[-2:] == ["--out", "build/curves/runs/tt_hold"]
+    names = ["tt_sweep", "tt_refractory", "tt_noise", "ff_1v62_70c_sweep", "ff_1v62_70c_refractory", "ff_1v62_70c_noise"]
+    assert [run["name"] for run in runs] == names
+    refractory = runs[1]["command"]
+    assert refractory[:5] == ["signoff", "sim", "signoff/ibazo.toml", "refractory", "--corner"]
+    assert "--samples" in refractory and refractory[refractory.index("--samples") + 1] == "0"
+    assert refractory[refractory.index("-j") + 1] == "4"
+    table = ",".join(repr(current) for current in curves.REFRACTORY_CURRENTS)
+    assert ["--at", f"ib_refr={table}"] == refractory[refractory.index("--at") : refractory.index("--at") + 2]
+    assert refractory[-2:] == ["--out", "build/curves/runs/tt_refractory"]
 
 
-def test_hold_of_a_known_record():
-    holds, pulses = curves.hold_times(extract.load(CASES / "ramps_known.raw", "ramps"))
-    assert len(holds) == 6
-    assert holds == pytest.approx([100e-6] * 6, abs=1e-8)
-    assert pulses == pytest.approx([100e-6] * 6, abs=1e-8)
+def test_refractory_table_holds_the_default_and_the_rows_ends():
+    limits = tomllib.load(open(ROOT / "signoff" / "ibazo.toml", "rb"))
+    rows = {row["name"]: row for row in limits["spec"]}
+    table = curves.REFRACTORY_CURRENTS
+    assert table == sorted(table) and curves.DEFAULT_REFRACTORY_CURRENT in table
+    assert rows["refractory_short"]["at"]["ib_refr"] == table[-1]
+    assert rows["refractory_long"]["at"]["ib_refr"] == table[0]
+    for name in ("function_short_refractory", "threshold_on_short", "threshold_off_short"):
+        assert rows[name]["at"]["ib_refr"] == table[-1]
+
+
+def test_shortest_interval_of_a_known_record():
+    # OFF events 12 points apart on a 5 points/ms ramp, each after a 100 us hold
+    interval = curves.shortest_interval(extract.load(CASES / "ramps_known.raw", "ramps"))
+    assert interval == pytest.approx(2.5e-3, rel=1e-3)
 
 
 def test_event_window_of_a_known_record():
@@ -79,8 +93,8 @@ def test_a_failed_run_is_recorded(tmp_path):
 
 
 def test_load_reads_numbers():
-    rows = curves.load(str(CURVES), "hold.csv", ["ib_refr_a", "hold_us"], CORNERS)
-    assert rows[1]["ib_refr_a"] == 2e-10 and rows[1]["hold_us"] == 300.0
+    rows = curves.load(str(CURVES), "refractory.csv", ["ib_refr_a", "refractory_us"], CORNERS)
+    assert rows[3]["ib_refr_a"] == 2e-10 and rows[3]["refractory_us"] == 300.0
 
 
 def test_load_fails_on_a_missing_corner(tmp_path):

@@ -9,7 +9,7 @@ from ibazo import datasheet
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "datasheet"
 ROOT = CASES.parent.parent
-PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png", "core_layout.png")
+PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png", "refractory.png", "core_layout.png")
 
 
 @pytest.fixture
@@ -41,7 +41,7 @@ def test_known_values_give_the_table_lines(case):
     assert "| tt | 0.95 | 0.90 | 0.85 | 0.80 | 4.00 |" in lines
     assert "| fs_1v62_0c | 10 pA | 13.60 | 13.30 | 0.30 | 14.60 | 14.30 | 0.30 |" in lines
     assert "| ff_1v62_70c | 0.005 | 0 |" in lines
-    assert "| 0.2 (design) | 300 | 310 | 320 | 330 | 340 |" in lines
+    assert "| 0.2 (default) | 300 | 310 | 320 | 330 | 340 |" in lines
     assert "| tt | 0.50 | 2.00 | 0.01 |" in lines
     assert any("5916 um2" in line for line in lines)
     assert "| ib_refr | in | 0.2 nA pushed in | nfet master, 1:1 hold ramp |" in lines
@@ -123,8 +123,8 @@ def test_missing_core_folder_fails(case):
 
 def test_missing_curve_fails(case):
     folder, out = case
-    (folder / "curves" / "hold.csv").unlink()
-    fails(folder, out, "no curve at .*hold.csv")
+    (folder / "curves" / "refractory.csv").unlink()
+    fails(folder, out, "no curve at .*refractory.csv")
 
 
 def test_missing_plot_fails(case):

@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
 CURRENTS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]
-HOLD_CURRENTS = [1e-10, 2e-10, 5e-10, 1e-9]
+REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9]
 MODEL_CURRENTS = ("10pA", "100pA", "1nA")
 
 
@@ -131,7 +131,7 @@ def write_csv(path, names, rows):
 
 def curves(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    thresholds, latency, hold, noise = [], [], [], []
+    thresholds, latency, refractory, noise = [], [], [], []
     latencies = dict(zip(CURRENTS, (2000.0, 200.0, 40.0, 17.5, 10.0)))
     for index, corner in enumerate(CORNERS):
         step = 0.1 * index
@@ -139,10 +139,11 @@ def curves(folder):
             on = 12.5 if corner == "tt" and current == 1e-12 else 13.0 + step
             thresholds.append([corner, repr(current), on, 14.0 + step, 3, 3, -0.8, "runs/x"])
             latency.append([corner, repr(current), latencies[current], latencies[current], 40.0, 40.0, 0, "runs/x"])
-        for current in HOLD_CURRENTS:
-            held = round(300.0 * 2e-10 / current + 10 * index, 3)
-            rate = 1.0 / (1e-6 * (held + 17.5))
-            hold.append([corner, repr(current), "1e-09", held, held, held, held - 30, 3, 17.5, f"{rate:.6g}", "runs/x"])
+        for current in REFRACTORY_CURRENTS:
+            period = round(300.0 * 2e-10 / current + 10 * index, 3)
+            interval = period + 2.0
+            rate = 1.0 / (1e-6 * interval)
+            refractory.append([corner, repr(current), period, period, period, 5, -0.8, interval, f"{rate:.6g}", "runs/x"])
         for frequency, density in ((1.0, 1e-10), (1e3, 1e-12), (1e6, 1e-16)):
             noise.append([corner, frequency, density, "runs/x"])
     write_csv(folder / "thresholds.csv", ["corner", "iph_a", "threshold_on", "threshold_off", "events_on", "events_off", "residue_mv", "run"], thresholds)
@@ -152,9 +153,12 @@ def curves(folder):
         latency,
     )
     write_csv(
-        folder / "hold.csv",
-        ["corner", "ib_refr_a", "iph_a", "hold_us", "hold_min_us", "hold_max_us", "pulse_us", "events", "latency_2x_us", "max_rate_per_s", "run"],
-        hold,
+        folder / "refractory.csv",
+        [
+            "corner", "ib_refr_a", "refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events", "residue_mv",
+            "interval_min_us", "max_rate_per_s", "run",
+        ],
+        refractory,
     )
     write_csv(folder / "noise.csv", ["corner", "frequency_hz", "vpr_psd_v2_per_hz", "run"], noise)
     write_csv(
