@@ -209,3 +209,97 @@ between the parts.
      - minor
      - The C1 centroid lies within 1/15 pitch of the array's centre.
      - LVS, and the sigma rows on the extracted core.
+
+Review of the built specification
+---------------------------------
+
+The built specification was rerun outside CI: the whole CI in a fresh clone with an empty HOME, the same clone with
+the system's own python3 first on PATH, the step set under mismatch at fs_1v62_0c and 100 pA, seeded random walks
+of ln photocurrent at the five corners, and a 100-sample mismatch run on a fresh seed at fs_1v62_0c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With Debian's python3 (externally managed) first on PATH, ``bash .ci/run`` stopped at its first pip
+       install with "error: externally-managed-environment".
+     - serious
+     - numpy, scipy, matplotlib, pytest and klayout go into a virtual environment under build/venv, which runs
+       every Python step of the Makefile, the benches' post scripts and the model bench.
+     - ``bash .ci/run`` in a fresh clone with an empty HOME, once with /usr/bin first on PATH.
+   * - 25
+     - The locked sigma rows named no corners, so their samples ran at tt alone, and the project carried four
+       duplicate rows at the five corners.
+     - moderate
+     - The lock names the five corners on its four sigma rows; the duplicates are gone.
+     - threshold_sigma_on, threshold_sigma_off and their stretch rows.
+   * - 26
+     - The model's ON sigma ran 7 to 11% under the 30-sample figure at every corner, and a 100-sample run at
+       fs_1v62_0c gave 1.09 ON and 1.04 OFF against the model's 0.94 and 0.94, so the model's share of an array
+       that misses a 20% step was about 20 times optimistic there.
+     - moderate
+     - SPREAD_FIX
+     - SPREAD_RUN
+
+Review of the plan for the array
+--------------------------------
+
+The plan for the refractory mode, the shared bias generator, the array and the tile was read against the cells
+as built, by hand calculation. Findings 27 to 29 and 31 are covered by work that is planned and not built yet;
+their last column names the bench or check that is to cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - While the switch is open, vdiff follows vref with the noise gain 1 + (C1 + Cp)/C2, about 16, so 0.26 mV
+       on vref is one point at tt. A vref taken from vdd/2 turns a 6.5 mV supply move into about 13 points in
+       every armed pixel.
+     - serious
+     - vref is held against vss and never derived from vdd. Each line has a budget between resets (vref and
+       vb_pr 0.05 mV, vb_sf 0.1 mV, von and voff 1 mV).
+     - Planned: the array bench's supply steps of plus and minus 20 mV with 1 us edges at 10 pA and 100 pA
+       (function_array). Not built yet.
+   * - 28
+     - A generator loaded with one row and four pixels settles 10 to 100 times faster than on the whole array,
+       whose comparator tails put nanofarads on vb_cmp, so start-up and flash recovery would pass on the bench
+       and fail in the product.
+     - serious
+     - Every line is loaded with the 128 x 128 array. The reference runs near 100 nA with window currents near a
+       tenth of it, and the flash case adds the kick of the rest of the array.
+     - Planned: biasgen_startup, biasgen_stability and function_array at the array's load. Not built yet.
+   * - 29
+     - With gate-voltage biasing every pixel current follows the rail drop. On thin rails the mid-row drop is
+       about 10 mV, 0.77 of every bias current, and the reset and comparator slow by 30%.
+     - moderate
+     - The worst-pixel rail drop is budgeted at 2 mV, with the rails fed from both ends.
+     - Planned: the array bench's rail model with its pixels at the worst place (function_array). Not built
+       yet.
+   * - 30
+     - Neither proposed route to a short refractory period works. With 2 x 2 um units C2 is about 9.5 fF, the
+       release step 3.7 times larger and the reset noise three times larger, and a follower boost stores vsf
+       U_T ln(boost) low and needs 29 us to settle back.
+     - moderate
+     - REFRACTORY_FIX
+     - refractory bench (refractory_short, refractory_long); ramps and steps at the largest ib_refr at every
+       corner (threshold_on_short, threshold_off_short, function_short_refractory), printing the residue;
+       ``make curves`` for the whole table.
+   * - 31
+     - The drawn core alone is 5916 um2 at about 11% gate density, larger than a 60 x 60 um tile.
+     - moderate
+     - A floorplan with an area budget for each block comes first, with the MIM capacitors over the OTAs, about
+       18% gate density and a target of 80 x 80 um.
+     - Planned: DRC and LVS of a 2 x 2 array of drawn tiles, with the area printed, and the array bench's lines
+       from the pitch reached. Not built yet.
