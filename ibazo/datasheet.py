@@ -43,6 +43,17 @@ RESULTS = [
     ("model_error_off", "model OFF threshold against the transistors, worst of 10 pA, 100 pA, 1 nA", MODEL, None, 2),
 ]
 
+# rows of the refractory mode, beyond the specification, at the ends of the ib_refr table
+MODE_RESULTS = [
+    ("refractory_short", "refractory period, largest ib_refr, 1 nA", EXTRACTED, None, 1),
+    ("refractory_long", "refractory period, smallest ib_refr, 1 nA", EXTRACTED, None, 0),
+    ("function_short_refractory", "wrong responses to the step set, largest ib_refr", EXTRACTED, None, 0),
+    ("threshold_on_short", "ON threshold, 10 pA, largest ib_refr", EXTRACTED, "iph=1e-11", 1),
+    ("threshold_on_short", "ON threshold, 1 nA, largest ib_refr", EXTRACTED, "iph=1e-09", 1),
+    ("threshold_off_short", "OFF threshold, 10 pA, largest ib_refr", EXTRACTED, "iph=1e-11", 1),
+    ("threshold_off_short", "OFF threshold, 1 nA, largest ib_refr", EXTRACTED, "iph=1e-09", 1),
+]
+
 CURRENTS = (("10pA", "10 pA"), ("100pA", "100 pA"), ("1nA", "1 nA"))
 KINDS = ("model", "transistor", "difference")
 POLARITIES = ("on", "off")
@@ -345,8 +356,21 @@ def results(inputs):
         for corner in inputs.corner_table
     ]
     lines += table_lines(["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"], corner_rows)
+    lines += result_rows(inputs, RESULTS)
+
+    name = "core_stability"
+    core = inputs.core_rows[name]
+    found = corner_values(inputs.core_values, name, inputs.corners, None, inputs.core_values_path)
+    lines += paragraph(f"The drawn core alone, from the sign-off run of signoff/core.toml ({inputs.core_folder}):")
+    row = [core["about"], f"at most {core['max']:g}", core.get("unit", ""), "extracted core alone"]
+    row += [f"{found[corner]:.1f}" for corner in inputs.corners] + [item_status(inputs.core_report, name)]
+    return lines + table_lines(["Row", "Limit", "Unit", "Simulated", *inputs.corners, "Status"], [row])
+
+
+def result_rows(inputs, entries):
+    table = inputs.table
     rows = []
-    for name, label, netlist, pick, digits in RESULTS:
+    for name, label, netlist, pick, digits in entries:
         if netlist == MODEL and not inputs.with_model:
             continue
         if name not in inputs.rows:
@@ -368,15 +392,7 @@ def results(inputs):
             if not table[stretch["about"]]["status"].startswith("met"):
                 status += ", stretch missed"
         rows.append([label, limit, table[about]["unit"], netlist, *cells, status])
-    lines += table_lines(["Row", "Limit", "Unit", "Simulated", *inputs.corners, "Status"], rows)
-
-    name = "core_stability"
-    core = inputs.core_rows[name]
-    found = corner_values(inputs.core_values, name, inputs.corners, None, inputs.core_values_path)
-    lines += paragraph(f"The drawn core alone, from the sign-off run of signoff/core.toml ({inputs.core_folder}):")
-    row = [core["about"], f"at most {core['max']:g}", core.get("unit", ""), "extracted core alone"]
-    row += [f"{found[corner]:.1f}" for corner in inputs.corners] + [item_status(inputs.core_report, name)]
-    return lines + table_lines(["Row", "Limit", "Unit", "Simulated", *inputs.corners, "Status"], [row])
+    return table_lines(["Row", "Limit", "Unit", "Simulated", *inputs.corners, "Status"], rows)
 
 
 def spread(inputs):
@@ -455,7 +471,19 @@ def refractory(inputs):
         f"At the default of {1e9 * curves.DEFAULT_REFRACTORY_CURRENT:g} nA, which every locked row uses, the refractory",
         f"period is {low:.0f} to {high:.0f} us over the corners.",
     )
-    return lines
+    lines += paragraph(
+        f"The mode's own rows in the sign-off run of {CONFIG} judge the ends of the table. The rows are the project's",
+        "and lie beyond the specification, whose rows all run at the default.",
+    )
+    lines += result_rows(inputs, MODE_RESULTS)
+    rows = []
+    for polarity in ("on", "off"):
+        for pick, current in (("iph=1e-11", "10 pA"), ("iph=1e-09", "1 nA")):
+            short = inputs.pixel(f"threshold_{polarity}_short", pick)
+            default = inputs.pixel(f"threshold_{polarity}", pick)
+            rows.append([f"{polarity.upper()}, {current}", *(f"{short[corner] - default[corner]:+.2f}" for corner in inputs.corners)])
+    lines += paragraph("Mean thresholds at the largest ib_refr less those at the default, in points (extracted core):")
+    return lines + table_lines(["Threshold", *inputs.corners], rows)
 
 
 def noise_events(inputs):

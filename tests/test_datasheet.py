@@ -42,6 +42,9 @@ def test_known_values_give_the_table_lines(case):
     assert "| fs_1v62_0c | 10 pA | 13.60 | 13.30 | 0.30 | 14.60 | 14.30 | 0.30 |" in lines
     assert "| ff_1v62_70c | 0.005 | 0 |" in lines
     assert "| 0.2 (default) | 300 | 310 | 320 | 330 | 340 |" in lines
+    assert "| ON, 10 pA | +0.20 | +0.20 | +0.20 | +0.20 | +0.20 |" in lines
+    assert "| OFF, 10 pA | -0.30 | -0.30 | -0.30 | -0.30 | -0.30 |" in lines
+    assert any(line.startswith("| refractory period, largest ib_refr, 1 nA | at most 25 |") and "| 20.0 | 20.1 |" in line for line in lines)
     assert "| tt | 0.50 | 2.00 | 0.01 |" in lines
     assert any("5916 um2" in line for line in lines)
     assert "| ib_refr | in | 0.2 nA pushed in | nfet master, 1:1 hold ramp |" in lines

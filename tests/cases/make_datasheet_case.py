@@ -57,6 +57,16 @@ def pixel_values():
             values.append(("photoreceptor_stability", f"{corner} iph={current}", overshoot, "%"))
         for state in (0, 1):
             values.append(("startup", f"{corner} iph=1e-10 reset_init={state}", 0.0, "events"))
+        values += [
+            ("refractory_short", f"{corner} ib_refr=2e-09", 20.0 + step, "us"),
+            ("refractory_long", f"{corner} ib_refr=2e-11", 3000.0 + 10 * step, "us"),
+            ("threshold_on_short", f"{corner} ib_refr=2e-09 iph=1e-11", 13.2 + step, "points"),
+            ("threshold_on_short", f"{corner} ib_refr=2e-09 iph=1e-09", 12.1 + step, "points"),
+            ("threshold_off_short", f"{corner} ib_refr=2e-09 iph=1e-11", 13.7 + step, "points"),
+            ("threshold_off_short", f"{corner} ib_refr=2e-09 iph=1e-09", 13.0 + step, "points"),
+        ]
+        for current in ("1e-11", "1e-10", "1e-09"):
+            values.append(("function_short_refractory", f"{corner} ib_refr=2e-09 iph={current}", 0.0, "events"))
     values.append(("static_power", "tt iph=1e-10", 141.5, "nW"))
     return values
 

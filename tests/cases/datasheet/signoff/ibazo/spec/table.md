@@ -18,4 +18,9 @@
 | wrong responses to the step set, every corner | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 2.6 | % | tt | 0.01 | 2.6 | met on the schematic |
 | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
+| refractory mode beyond the specification: event to reopened switch (rst below 0.3 V) at the largest ib_refr | at most 25 | 20.4 | us | tt | 20 | 20.4 | met on the schematic |
+| refractory mode beyond the specification: event to reopened switch at the smallest ib_refr | at least 2000 | 3004 | us | tt | 3000 | 3004 | met on the schematic |
+| refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 13.6 | points | tt | 12.1 | 13.6 | met on the schematic |
+| refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 14.1 | points | tt | 13 | 14.1 | met on the schematic |
+| refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | static power at 100 pA, bias masters included | at most 220 | 141.5 | nW | tt | 141.5 | 141.5 | met on the schematic |
