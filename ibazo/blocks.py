@@ -345,6 +345,15 @@ def noise_figures(runs):
     return total, gain, spectrum[:, 0], spectrum[:, 1]
 
 
+# photoreceptor bandwidth
+
+
+def cutoff(runs, current):
+    name = f"bandwidth_{CURRENT_NAMES[current]}"
+    figures = runs.simulate(name, runs.deck("benches/model/bandwidth.sp", {"iph": current}))
+    return need(figures, ("cutoff_hz",), name)[0]
+
+
 # the whole pixel
 
 
@@ -386,6 +395,7 @@ def blocks(runs):
     samples = [operating_points(runs, SAMPLE_CURRENT, seed) for seed in SAMPLE_SEEDS]
     caps, units = capacitors(runs.netlist, runs.header)
     noise_total, follower_gain, frequency, psd = noise_figures(runs)
+    cutoffs = {str(current): cutoff(runs, current) for current in CURRENTS}
     return {
         "references": references,
         "points": {str(current): figures for current, figures in points.items()},
@@ -395,6 +405,7 @@ def blocks(runs):
         "capacitor_ratio_spread": capacitor_ratio_spread(units, runs.header),
         "injection_spread_v": injection_spread(runs.netlist, runs.header, caps.c2),
         "noise": {"vpr_rms_mv": noise_total, "follower_gain": follower_gain, "frequency": list(frequency), "psd": list(psd)},
+        "cutoff_hz": cutoffs,
     }
 
 
@@ -497,6 +508,8 @@ def main(argv=None):
         with open(os.path.join(folder, "blocks.json"), "w") as handle:
             json.dump(figures, handle, indent=1)
         out, _ = predictions(figures)
+        for current in CURRENTS:
+            out[f"cutoff_{CURRENT_NAMES[current]}_hz"] = figures["cutoff_hz"][str(current)]
         if arguments.ramps:
             for current in CURRENTS:
                 name = CURRENT_NAMES[current]

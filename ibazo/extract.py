@@ -16,6 +16,7 @@ FLAT_TOLERANCE = 1e-7
 # the switch counts as open again once rst is below the nfet's threshold
 REOPENED_VOLTS = 0.3
 FIRING_EVENTS = 3
+DRIFT_POINTS = 1001
 
 # contrast is ln of the photocurrent over its bench value; window is high over the judged
 # part of the record, so events while settling and priming are ignored
@@ -23,7 +24,7 @@ NODES = {
     "ramps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
     "refractory": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
     "steps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
-    "idle": ("window", "vdd", "on", "off"),
+    "idle": ("window", "vdd", "on", "off", "vdiff", "vref", "von", "voff"),
     "startup": ("contrast", "window", "vdd", "on", "off"),
 }
 
@@ -110,6 +111,42 @@ def refractory_times(record):
             continue
         times.append(later[0] - when)
     return times, retriggered
+
+
+def idle_drift(record):
+    """Straight-line drift of vdiff over the window in V/s, the distance in V from vdiff at the window's
+    start to the comparator threshold it drifts towards (von below, voff above), and the polarity of the
+    events it leads to."""
+    if record.end <= record.start:
+        raise ExtractError("the window is too short to fit a drift")
+    for name in ("vdiff", "von", "voff"):
+        if not np.all(np.isfinite(getattr(record, name))):
+            raise ExtractError(f"node {name} holds values that are no numbers")
+    # a uniform grid, so that the fit does not weight the simulator's short steps
+    grid = np.linspace(record.start, record.end, DRIFT_POINTS)
+    vdiff = np.interp(grid, record.time, record.vdiff)
+    drift = float(np.polyfit(grid - record.start, vdiff, 1)[0])
+    if drift < 0:
+        return drift, vdiff[0] - value_at(record, record.von, record.start), 1
+    return drift, value_at(record, record.voff, record.start) - vdiff[0], -1
+
+
+def idle_figures(record):
+    found = judged(record, events(record))
+    out = [("events", len(found))]
+    if found:
+        return out, [f"no drift of vdiff: {len(found)} events in the window"]
+    drift, distance, polarity = idle_drift(record)
+    threshold, name = ("von", "ON") if polarity > 0 else ("voff", "OFF")
+    if distance <= 0:
+        return out, [f"no leak rate: vdiff starts {-1e3 * distance:.3g} mV beyond {threshold} and fired no event"]
+    out += [
+        ("vdiff_drift_mv_per_s", 1e3 * drift),
+        ("leak_distance_mv", 1e3 * distance),
+        ("leak_rate_per_s", abs(drift) / distance),
+        ("leak_polarity", polarity),
+    ]
+    return out, [f"vdiff drifts towards {threshold}, so its leak events are {name} events"]
 
 
 def ramp_thresholds(record):
@@ -257,7 +294,7 @@ def figures(mode, record):
         out += sorted(worst_latencies(results).items())
         return out + residue_figures(record), step_lines(results)
     if mode == "idle":
-        return [("events", len(judged(record, events(record))))], []
+        return idle_figures(record)
     if mode == "startup":
         _, wrong_before, wrong = judged_steps(record)
         return [("wrong", wrong), ("events_before_step", wrong_before)], []

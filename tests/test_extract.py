@@ -118,8 +118,53 @@ def test_judge_step(points, responses, wrong):
     assert extract.judge_step(points, responses) == wrong
 
 
-def test_idle_counts_only_the_window():
-    assert figures("idle", "ramps_known.raw")["events"] == 6
+def test_idle_counts_only_the_window_and_fits_no_drift_over_events():
+    out, notes = extract.idle_figures(extract.load(CASES / "ramps_known.raw", "ramps"))
+    assert out == [("events", 6)]
+    assert notes == ["no drift of vdiff: 6 events in the window"]
+
+
+@pytest.mark.parametrize(
+    "name, drift, distance, polarity",
+    [("idle_rising.raw", 2.0, 54.0, -1), ("idle_falling.raw", -3.0, 55.0, 1)],
+)
+def test_idle_drift_known(name, drift, distance, polarity):
+    result = figures("idle", name)
+    assert result["events"] == 0
+    assert result["vdiff_drift_mv_per_s"] == pytest.approx(drift, rel=1e-3)
+    assert result["leak_distance_mv"] == pytest.approx(distance, rel=1e-3)
+    assert result["leak_rate_per_s"] == pytest.approx(abs(drift) / distance, rel=1e-3)
+    assert result["leak_polarity"] == polarity
+
+
+@pytest.mark.parametrize("name, message", [("idle_no_vdiff.raw", "node vdiff"), ("idle_garbled.raw", "garbled")])
+def test_idle_bad_input_fails_with_one_line(name, message):
+    result = run("idle", name)
+    assert result.returncode == 1 and result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and message in lines[0] and lines[0].startswith("extract: error:")
+
+
+def test_refractory_times_known():
+    times, retriggered = extract.refractory_times(extract.load(CASES / "refractory_known.raw", "refractory"))
+    # rst holds for 100 us and falls from 1.8 V to 0 in 60 us, so it passes 0.3 V after 150 us
+    assert retriggered == 0
+    assert times == pytest.approx([150e-6] * 4, abs=0.1e-6)
+    assert figures("refractory", "refractory_known.raw")["refractory_us"] == pytest.approx(150.0, abs=0.1)
+
+
+def test_event_before_the_switch_reopened_is_retriggered():
+    times, retriggered = extract.refractory_times(extract.load(CASES / "refractory_retriggered.raw", "refractory"))
+    assert retriggered == 1
+    assert times == pytest.approx([150e-6] * 4, abs=0.1e-6)
+    with pytest.raises(extract.ExtractError, match="1 events fired again before the switch reopened"):
+        figures("refractory", "refractory_retriggered.raw")
+
+
+def test_ramps_print_the_refractory_period():
+    result = figures("ramps", "ramps_known.raw")
+    assert result["refractory_retriggered"] == 0
+    assert result["refractory_us"] == pytest.approx(100.0, abs=0.1)
 
 
 def test_no_raw_path_without_signoff_dir(monkeypatch):

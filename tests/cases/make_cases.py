@@ -183,6 +183,50 @@ def step_before(contrast, when):
     return middle, change
 
 
+IDLE_ORDER = ("window", "vdd", "on", "off", "vdiff", "vref", "von", "voff")
+WINDOW = 0.053
+
+
+def idle_case(folder, name, start_mv, slope_mv_per_s, names=IDLE_ORDER):
+    """A quiet idle record: vdiff settles fast, then drifts in a straight line over the window."""
+    window_start, stop = 10e-3, 30e-3
+    drift = (window_start, stop), (VREF + 1e-3 * start_mv, VREF + 1e-3 * (start_mv + slope_mv_per_s * (stop - window_start)))
+    signals = {
+        "window": step_wave([(window_start, stop)], 1.0, stop),
+        "vdd": ([0.0, stop], [VDD, VDD]),
+        "on": ([0.0, stop], [0.0, 0.0]),
+        "off": ([0.0, stop], [0.0, 0.0]),
+        "vdiff": ([0.0, 2e-3, *drift[0]], [VREF + 0.2, VREF + 1e-3 * start_mv + 0.01, *drift[1]]),
+        "vref": ([0.0, stop], [VREF, VREF]),
+        "von": ([0.0, stop], [VREF - WINDOW, VREF - WINDOW]),
+        "voff": ([0.0, stop], [VREF + WINDOW, VREF + WINDOW]),
+    }
+    write_raw(folder / name, sample(signals, stop), names)
+
+
+def refractory_case(folder, name, retrigger=False):
+    """Four events whose rst holds the supply for HOLD and then falls in a straight line over FALL, so that it
+    passes 0.3 V 150 us after each event; with retrigger, a fifth event comes while rst is still falling."""
+    hold, fall, stop = 100e-6, 60e-6, 6e-3
+    found = [(1.5e-3 + 1e-3 * index, 1 if index % 2 == 0 else -1) for index in range(4)]
+    if retrigger:
+        found = sorted(found + [(found[1][0] + hold + fall / 3, -1)])
+    pulses = [[when - EDGE, when, when + hold, when + hold + fall] for when, _ in found]
+    corners = np.unique(np.concatenate([[0.0, stop], *pulses]))
+    rst = np.max([np.interp(corners, pulse, [0.0, VDD, VDD, 0.0], left=0.0, right=0.0) for pulse in pulses], axis=0)
+    signals = {
+        "contrast": ([0.0, stop], [0.0, 0.0]),
+        "window": step_wave([(1e-3, stop)], 1.0, stop),
+        "vdd": ([0.0, stop], [VDD, VDD]),
+        "on": step_wave([(when, when + hold) for when, polarity in found if polarity > 0], VDD, stop),
+        "off": step_wave([(when, when + hold) for when, polarity in found if polarity < 0], VDD, stop),
+        "rst": (corners, rst),
+        "vdiff": ([0.0, stop], [VREF, VREF]),
+        "vref": ([0.0, stop], [VREF, VREF]),
+    }
+    write_raw(folder / name, sample(signals, stop), ORDER)
+
+
 class Reset:
     """The model's reset run as an ideal core: vsf ramps up and down, vdiff is the reset level plus the
     injection less gain times the change of vsf since the middle of the release."""
@@ -300,6 +344,17 @@ def main(folder=HERE):
     steps_case(folder, "steps_known_reversed.raw", [30e-6, 12e-6], [8e-6, 20e-6])
     steps_case(folder, "steps_swapped.raw", [12e-6, 30e-6], [20e-6, 8e-6], swap=True)
     steps_case(folder, "steps_five_percent_event.raw", [12e-6, 30e-6], [20e-6, 8e-6], five_percent_event=True)
+
+    idle_case(folder, "idle_rising.raw", -1.0, 2.0)
+    idle_case(folder, "idle_falling.raw", 2.0, -3.0)
+    idle_case(folder, "idle_no_vdiff.raw", -1.0, 2.0, [name for name in IDLE_ORDER if name != "vdiff"])
+    data = (folder / "idle_rising.raw").read_bytes()
+    garbled = bytearray(data)
+    garbled[60:100] = bytes(range(200, 240))
+    (folder / "idle_garbled.raw").write_bytes(bytes(garbled))
+
+    refractory_case(folder, "refractory_known.raw")
+    refractory_case(folder, "refractory_retriggered.raw", retrigger=True)
 
     columns, _ = Reset().record()
     write_raw(folder / "reset_known.raw", columns, ("window", "vdd", "vsf", "vdiff", "vref", "rst", "rst_b", "on", "off"))

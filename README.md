@@ -72,7 +72,8 @@ switch's injection step and the residue of the reset, the closed-loop gain of th
 slope of the photoreceptor and follower (d vsf / d ln I_ph). The model bench (`python3 -m ibazo.blocks --ramps`,
 bench model of signoff/ibazo.toml) takes these from block runs at each corner on the extracted core: operating
 points and a bisection of each threshold source at 10 pA, 100 pA and 1 nA, one reset on a ramp at vpr at each
-current's ramp rate, 60 mismatch samples of the operating points at 100 pA, and .noise at vpr. It then runs the
+current's ramp rate, 60 mismatch samples of the operating points at 100 pA, .noise at vpr, and .ac at vpr at each
+current for the photoreceptor's cutoff (cutoff_10pA_hz, cutoff_100pA_hz, cutoff_1nA_hz). It then runs the
 whole-pixel ramps at the three currents and prints model_error_on and model_error_off, the largest absolute
 difference between the model's and the transistors' mean thresholds. The signed differences are printed as
 difference_on_* and difference_off_*.
@@ -109,6 +110,45 @@ Icarus test or OpenROAD flow, and its faults are planted in the transistors.
 The benches' shortest runs at the four crossings of the specification's ranges that are not corners are in
 doc/corners.md, from `make crossings`. Every row was met there.
 
+## Emulator card
+
+System designers simulate event cameras with emulators that take a handful of pixel figures.
+`python -m ibazo.card --corner NAME` prints ibazo's as command-line flags of v2e (`--flag value`) and ESIM
+(gflags, `--flag=value`), then a table with each value's source, corner and netlist. It reads the last sign-off
+run of signoff/ibazo.toml (build/signoff/ibazo, or `--run FOLDER`) and refuses a folder without report.json,
+such as one that `signoff sim` leaves. `--iph` picks the photocurrent of the thresholds and the cutoff among
+the model bench's three: 1e-11, 1e-10 (the default) and 1e-9 A.
+
+| Flags | Figure | Run | Netlist |
+|---|---|---|---|
+| --pos_thres, --contrast_threshold_pos | transistor_on_*_points / 100 | model bench, whole-pixel ramps at --iph | extracted core |
+| --neg_thres, --contrast_threshold_neg | transistor_off_*_points / 100 | model bench, whole-pixel ramps at --iph | extracted core |
+| --sigma_thres | the larger of threshold_sigma_on and threshold_sigma_off, / 100 | the sigma rows, 30 samples at 100 pA | extracted core |
+| --cutoff_hz | cutoff_*_hz, the 3 dB frequency of the transimpedance from pd to vpr (benches/model/bandwidth.sp) | model bench, .ac at --iph | schematic photoreceptor and follower |
+| --leak_rate_hz | leak_rate_per_s, the drift of vdiff (a straight line over the 20 ms window) over its distance from the comparator threshold it drifts towards | idle row, 10 pA | extracted core |
+| --shot_noise_rate_hz | noise_event_rate_per_s, ON and OFF | model bench, .noise at 100 pA | model |
+| --refractory_period (s), --refractory_period_ns | refractory_us, from each event to rst below 0.3 V | threshold rows' ramps at 1 nA, ib_refr 0.2 nA | extracted core |
+
+v2e takes one sigma for both polarities, so the card gives the larger. v2e's leak events are ON events; the
+card says which polarity the drift of vdiff leads to. The .ac cutoff at tt is 993 Hz at 10 pA, 9.35 kHz at
+100 pA and 84.4 kHz at 1 nA (bench model_blocks, `signoff sim`, single run), against 1.15, 11.4 and 112 kHz
+for one slow pole 1/(2 pi z0 Cc), with z0 the .ac transimpedance at low frequency and Cc = 40 fF; the other
+poles pull the cutoff further down as the photocurrent rises. A missing file or figure, or a photocurrent
+without a model bench run, ends the card with one line on stderr and exit status 1, an unknown corner with
+exit status 2 and the list of known corners. The output has this shape; the values in angle brackets are
+filled in from the final sign-off run:
+
+    $ python -m ibazo.card --corner tt
+    v2e:  --pos_thres <on> --neg_thres <off> --sigma_thres <sigma> --cutoff_hz <cutoff> --leak_rate_hz <leak> --shot_noise_rate_hz <noise> --refractory_period <seconds>
+    ESIM: --contrast_threshold_pos=<on> --contrast_threshold_neg=<off> --refractory_period_ns=<nanoseconds>
+
+    Corner tt, photocurrent 100 pA, sign-off run build/signoff/ibazo (verdict <verdict>, signoff <version>).
+
+    | Flag | Value | Source | Corner | Netlist |
+    |---|---|---|---|---|
+    | --pos_thres, --contrast_threshold_pos | <on> | transistor_on_100pA_points = <points> points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
+    | ... one row for each figure of the table above ... |
+
 ## Core layout
 
 The core is 151.15 x 39.14 um (5916 um2). From left to right it holds the capacitor array, a channel with va
@@ -134,6 +174,7 @@ va carries 30 fF of extracted wiring (16.5 fF of it to vsf, in parallel with C1)
     make layout extract                 # draw the core, extract and match it, rerun the ramps at 100 pA on it
     python -m ibazo.budget --corner ff_1v98_70c   # the spread budget term by term, from new block runs
     make datasheet                      # doc/datasheet.md and its plots, after make check and make curves
+    python -m ibazo.card --corner tt    # v2e and ESIM flags from the last sign-off run
     make check                          # the test command: pytest, then signoff run on every configuration
     make curves                         # the datasheet's sweep, outside CI (about 21 min on 8 cores)
     make picture                        # doc/core_layout.png from the GDS
@@ -157,7 +198,7 @@ build/gds/core.gds is built from layout/core.py by every target that needs it an
 | cells/ | one SPICE file a block; pixel.spice wires the four blocks |
 | layout/ | core.py, the klayout.db script of the drawn core, and picture.py for its PNG |
 | benches/ | ngspice decks, one a bench, and the includes that they share (fixture, photodiode, references, prime, ramp rate, reference step); benches/model holds the model's block decks |
-| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, the model (model.py), its bench (blocks.py) and budget, the curves sweep, plots and datasheet writer, and the crossings report |
+| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, the model (model.py), its bench (blocks.py) and budget, the curves sweep, plots and datasheet writer, the emulator card and the crossings report |
 | tests/ | tests of the extractor, model, budget, curves and datasheet; tests/cases holds synthetic inputs and the scripts that write them; tests/faults holds the planted faults |
 | signoff/ | the pixel and core configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of `make crossings`, outside signoff/ so that CI does not run it |
