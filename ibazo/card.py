@@ -56,7 +56,15 @@ def log_figures(path, names, what):
     return [figures[name] for name in names]
 
 
-V2E = ("--pos_thres", "--neg_thres", "--sigma_thres", "--cutoff_hz", "--leak_rate_hz", "--shot_noise_rate_hz", "--refractory_period")
+V2E = (
+    "--pos_thres",
+    "--neg_thres",
+    "--sigma_thres",
+    "--cutoff_hz",
+    "--leak_rate_hz",
+    "--shot_noise_rate_hz",
+    "--refractory_period",
+)
 ESIM = ("--contrast_threshold_pos", "--contrast_threshold_neg", "--refractory_period_ns")
 
 
@@ -89,8 +97,10 @@ class Card:
         self.add(("--pos_thres", "--contrast_threshold_pos"), f"{names[0]} = {on:.4g} points, {ramps}", EXTRACTED)
         self.add(("--neg_thres", "--contrast_threshold_neg"), f"{names[1]} = {off:.4g} points, {ramps}", EXTRACTED)
         self.flags["--cutoff_hz"] = significant(cutoff, CUTOFF_DIGITS)
+        self.add(("--cutoff_hz",), f"{names[2]}, .ac of the photoreceptor and follower at vpr ({where})", SCHEMATIC)
         self.flags["--shot_noise_rate_hz"] = significant(noise, RATE_DIGITS)
-        self.model_log = where
+        source = f"{names[3]}, ON and OFF, from .noise at vpr at {datasheet.format_current(blocks.SAMPLE_CURRENT)}"
+        self.add(("--shot_noise_rate_hz",), f"{source} ({where})", MODEL)
 
     def sigma(self):
         path = os.path.join(self.folder, "spec", "values.csv")
@@ -112,7 +122,8 @@ class Card:
 
     def leak(self):
         path = os.path.join(self.folder, "spec", "idle", curves.run_folder(self.corner, iph=LEAK_CURRENT), "post.log")
-        rate, polarity, drift = log_figures(path, ["leak_rate_per_s", "leak_polarity", "vdiff_drift_mv_per_s"], "idle run log")
+        names = ["leak_rate_per_s", "leak_polarity", "vdiff_drift_mv_per_s"]
+        rate, polarity, drift = log_figures(path, names, "idle run log")
         towards = "von, ON events" if polarity > 0 else "voff, OFF events, where v2e's leak events are ON events"
         self.flags["--leak_rate_hz"] = significant(rate, RATE_DIGITS)
         source = f"leak_rate_per_s of the idle row at iph={LEAK_CURRENT!r}, 20 ms: vdiff drifts {drift:+.3g} mV/s"
@@ -132,15 +143,16 @@ class Card:
         self.add(("--refractory_period", "--refractory_period_ns"), source, EXTRACTED)
 
     def build(self):
-        self.model()
-        self.sigma()
-        source = f"cutoff_{self.name}_hz, .ac of the photoreceptor and follower at vpr ({self.model_log})"
-        self.add(("--cutoff_hz",), source, SCHEMATIC)
-        self.leak()
-        noise = datasheet.format_current(blocks.SAMPLE_CURRENT)
-        source = f"noise_event_rate_per_s, ON and OFF, from .noise at vpr at {noise} ({self.model_log})"
-        self.add(("--shot_noise_rate_hz",), source, MODEL)
-        self.refractory()
+        """Every figure, or one error that names each missing one."""
+        errors = []
+        for step in (self.model, self.sigma, self.leak, self.refractory):
+            try:
+                step()
+            except (CardError, DatasheetError) as error:
+                errors.append(str(error))
+        if errors:
+            raise CardError("; ".join(errors))
+        self.rows.sort(key=lambda row: V2E.index(row[0].split(",")[0]))
         return self
 
     def lines(self):

@@ -112,6 +112,13 @@ def test_idle_run_without_leak_rate_fails(run, capsys):
     fails(run, capsys, "post.log has no finite leak_rate_per_s, leak_polarity, vdiff_drift_mv_per_s")
 
 
+def test_every_missing_figure_is_named_in_one_line(run, capsys):
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("cutoff_100pA_hz")))
+    (run / "spec" / "ramps" / "tt_iph_1e-09" / "post.log").unlink()
+    fails(run, capsys, "command.log has no finite cutoff_100pA_hz; no ramps run log at ")
+
+
 def test_retriggered_refractory_run_fails(run, capsys):
     log = run / "spec" / "ramps" / "tt_iph_1e-09" / "post.log"
     log.write_text(log.read_text().replace("refractory_retriggered = 0", "refractory_retriggered = 2"))

@@ -129,14 +129,19 @@ the model bench's three: 1e-11, 1e-10 (the default) and 1e-9 A.
 | --shot_noise_rate_hz | noise_event_rate_per_s, ON and OFF | model bench, .noise at 100 pA | model |
 | --refractory_period (s), --refractory_period_ns | refractory_us, from each event to rst below 0.3 V | threshold rows' ramps at 1 nA, ib_refr 0.2 nA | extracted core |
 
-v2e takes one sigma for both polarities, so the card gives the larger. v2e's leak events are ON events; the
-card says which polarity the drift of vdiff leads to. The .ac cutoff at tt is 993 Hz at 10 pA, 9.35 kHz at
-100 pA and 84.4 kHz at 1 nA (bench model_blocks, `signoff sim`, single run), against 1.15, 11.4 and 112 kHz
-for one slow pole 1/(2 pi z0 Cc), with z0 the .ac transimpedance at low frequency and Cc = 40 fF; the other
-poles pull the cutoff further down as the photocurrent rises. A missing file or figure, or a photocurrent
-without a model bench run, ends the card with one line on stderr and exit status 1, an unknown corner with
-exit status 2 and the list of known corners. The output has this shape; the values in angle brackets are
-filled in from the final sign-off run:
+v2e takes one sigma for both polarities, so the card gives the larger. v2e's leak events are ON events; the card
+says which polarity the drift of vdiff leads to. v2e scales its cutoff with intensity and takes --cutoff_hz at full
+white, so --iph should be the photocurrent of the scene's white. It applies --shot_noise_rate_hz in the darkest
+parts of the scene, while the card's rate is the model's at 100 pA.
+
+The .ac cutoff at tt is 993 Hz at 10 pA, 9.35 kHz at 100 pA and 84.4 kHz at 1 nA (bench model_blocks, `signoff
+sim`, schematic photoreceptor and follower), against 1.15, 11.4 and 112 kHz for one slow pole 1/(2 pi z0 Cc), with
+z0 the transimpedance at low frequency from the same .ac and Cc = 40 fF. The other poles pull the cutoff further
+below the estimate as the photocurrent rises.
+
+Missing files or figures, or a photocurrent without a model bench run, end the card with one line on stderr that
+names each of them, and exit status 1; an unknown corner ends it with exit status 2 and the list of known corners.
+The output has this shape; the values in angle brackets are filled in from the final sign-off run:
 
     $ python -m ibazo.card --corner tt
     v2e:  --pos_thres <on> --neg_thres <off> --sigma_thres <sigma> --cutoff_hz <cutoff> --leak_rate_hz <leak> --shot_noise_rate_hz <noise> --refractory_period <seconds>
