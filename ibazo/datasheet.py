@@ -486,6 +486,27 @@ def refractory(inputs):
     return lines + table_lines(["Threshold", *inputs.corners], rows)
 
 
+def emulator_card(inputs):
+    # ibazo.card builds on this module's readers, so it is imported here and not at the top
+    from ibazo import card
+
+    lines = ["## Emulator card", ""]
+    lines += paragraph(
+        "`python -m ibazo.card --corner NAME` prints the pixel's figures as flags of the v2e and ESIM emulators, with",
+        "the source of each value. Below are the v2e flags at 100 pA from the same sign-off run. Thresholds and sigma",
+        "are in ln units (points / 100) and the refractory period in seconds. ESIM takes the same thresholds as",
+        "--contrast_threshold_pos and --contrast_threshold_neg, and the refractory period in ns.",
+    )
+    rows = []
+    for corner in inputs.corners:
+        try:
+            flags = card.Card(inputs.pixel_folder, corner, card.blocks.SAMPLE_CURRENT).build().flags
+        except card.CardError as error:
+            raise DatasheetError(f"card at {corner}: {error}") from None
+        rows.append([corner, *(flags[flag] for flag in card.V2E)])
+    return lines + table_lines(["Corner", *(flag.lstrip("-") for flag in card.V2E)], rows)
+
+
 def noise_events(inputs):
     lines = ["## Noise events", ""]
     lines += paragraph(
@@ -580,7 +601,7 @@ def document(signoff, curves_folder, out, readme="README.md", with_model=True):
         lines += spread(inputs)
     lines += refractory(inputs)
     if with_model:
-        lines += noise_events(inputs)
+        lines += noise_events(inputs) + emulator_card(inputs)
     lines += layout(inputs) + curve_section(inputs)
     return "\n".join(lines).rstrip("\n") + "\n"
 

@@ -3,7 +3,7 @@ python3 tests/cases/make_card_case.py. The files there are its output."""
 
 from pathlib import Path
 
-from make_datasheet_case import write_report, write_values
+from make_datasheet_case import idle_log, ramps_log, write_report, write_values
 
 HERE = Path(__file__).resolve().parent
 CURRENTS = ("10pA", "100pA", "1nA")
@@ -42,24 +42,6 @@ def model_log(figures):
     return "\n".join(lines) + "\n"
 
 
-def idle_log(figures):
-    drift, distance, polarity = figures["idle"]
-    threshold, name = ("von", "ON") if polarity > 0 else ("voff", "OFF")
-    return (
-        f"vdiff drifts towards {threshold}, so its leak events are {name} events\n"
-        f"events = 0\nvdiff_drift_mv_per_s = {drift:.4g}\nleak_distance_mv = {distance:.4g}\n"
-        f"leak_rate_per_s = {abs(drift) / distance:.4g}\nleak_polarity = {polarity}\n"
-    )
-
-
-def ramps_log(figures):
-    period, retriggered = figures["refractory_us"]
-    return (
-        "threshold_on = 12.93\nthreshold_off = 13.26\nevents_on = 3\nevents_off = 3\n"
-        f"refractory_retriggered = {retriggered}\nrefractory_us = {period:.4g}\nrefractory_events = 6\n"
-    )
-
-
 def main(folder=HERE / "card"):
     run = Path(folder) / "ibazo"
     values = []
@@ -72,8 +54,8 @@ def main(folder=HERE / "card"):
         spec = run / "spec"
         for path, text in (
             (spec / "model" / corner / "command.log", model_log(figures)),
-            (spec / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(figures)),
-            (spec / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(figures)),
+            (spec / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(*figures["idle"])),
+            (spec / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(*figures["refractory_us"])),
         ):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)

@@ -123,6 +123,8 @@ def model_log(index):
         "noise_event_rate_per_s": 0.01,
         "mv_per_point": 4.0 + step,
     }
+    for current, cutoff in zip(MODEL_CURRENTS, (1000.0, 9000.0, 80000.0)):
+        figures[f"cutoff_{current}_hz"] = cutoff + 100 * index
     for polarity, base in (("on", 13.0), ("off", 14.0)):
         for current in MODEL_CURRENTS:
             figures[f"transistor_{polarity}_{current}_points"] = base + step
@@ -130,6 +132,22 @@ def model_log(index):
             figures[f"difference_{polarity}_{current}_points"] = 0.3
     lines = ["model bench, synthetic, written by tests/cases/make_datasheet_case.py"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
     return "\n".join(lines) + "\n"
+
+
+def idle_log(drift, distance, polarity):
+    threshold, name = ("von", "ON") if polarity > 0 else ("voff", "OFF")
+    return (
+        f"vdiff drifts towards {threshold}, so its leak events are {name} events\n"
+        f"events = 0\nvdiff_drift_mv_per_s = {drift:.4g}\nleak_distance_mv = {distance:.4g}\n"
+        f"leak_rate_per_s = {abs(drift) / distance:.4g}\nleak_polarity = {polarity}\n"
+    )
+
+
+def ramps_log(period, retriggered):
+    return (
+        "threshold_on = 12.93\nthreshold_off = 13.26\nevents_on = 3\nevents_off = 3\n"
+        f"refractory_retriggered = {retriggered}\nrefractory_us = {period:.4g}\nrefractory_events = 6\n"
+    )
 
 
 def write_csv(path, names, rows):
@@ -193,6 +211,12 @@ def main(folder=HERE / "datasheet"):
         log = pixel / "spec" / "model" / corner / "command.log"
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(model_log(index))
+        for path, text in (
+            (pixel / "spec" / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(1.0 + index, 50.0, -1)),
+            (pixel / "spec" / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(340.0 + 10 * index, 0)),
+        ):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
 
     core = folder / "signoff" / "core"
     core_values = [("core_stability", corner, 0.0, "%") for corner in CORNERS]
