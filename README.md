@@ -174,6 +174,15 @@ va carries 30 fF of extracted wiring (16.5 fF of it to vsf, in parallel with C1)
 
 ## Use
 
+Every Python step runs in a virtual environment under build/venv, since Debian's own python3 is externally
+managed. Two commands set it up and put its python first on PATH:
+
+    make packages                       # build/venv with numpy, scipy, matplotlib, pytest and klayout
+    . build/venv/bin/activate           # for python -m ibazo.budget and python -m ibazo.card
+
+Every make target that needs the environment makes it first, and signoff/ibazo.toml runs the benches' post
+scripts and the model bench with build/venv/bin/python.
+
     make sim CORNER=tt                  # ramps and steps at 10 pA, 100 pA and 1 nA: thresholds, latencies
     make mc CORNER=ss_1v62_0c SEED=7    # 30-sample mismatch run of the ramps at 100 pA: mean and sigma
     make layout extract                 # draw the core, extract and match it, rerun the ramps at 100 pA on it
@@ -193,7 +202,7 @@ build/gds/core.gds is built from layout/core.py by every target that needs it an
 | ngspice | every bench |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that fails is listed in `signoff/pending` |
 | Magic and netgen | DRC, extraction and LVS of the core, run by signoff |
-| Python 3.11 with numpy, scipy, matplotlib, pytest, klayout | the extractor, the model and budget, the plots and datasheet, their tests, the layout script (`make check` installs missing packages) |
+| python3 (3.11 or later) with its venv module | build/venv, into which `make packages` installs numpy, scipy, matplotlib, pytest and klayout for the extractor, the model and budget, the card, the plots and datasheet, their tests and the layout script |
 | the SKY130 kit under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1 and the DRC decks |
 
 ## Files
