@@ -216,3 +216,12 @@ of the photoreceptor load, which adds about 87 nA (297.4 nW at tt).
 estimate for a 40 fF Cc from pd to vpr, so a slip in Cc's wiring stops the run (0.48 mV against 0.26 mV) rather
 than moving noise_vpr. The fault with Cc on vss is therefore caught by photoreceptor_stability (27.0% at tt
 and 1 nA, limit 20%).
+
+## Flow
+
+**CI on an externally managed python3.** With Debian's python3 first on PATH, `.ci/run` stopped at its first
+`pip install` with "error: externally-managed-environment", because that interpreter refuses packages outside a
+virtual environment (PEP 668). The packages now go into build/venv, made by `make packages` from whichever
+python3 comes first, and every Python step runs from it: the Makefile's, the benches' post scripts and the model
+bench (build/venv/bin/python in signoff/ibazo.toml). `.ci/run` installs python3-venv where the venv module or
+ensurepip is missing.
