@@ -15,8 +15,7 @@ from ibazo import extract, model, raw
 CURRENTS = (1e-11, 1e-10, 1e-9)
 CURRENT_NAMES = {1e-11: "10pA", 1e-10: "100pA", 1e-9: "1nA"}
 SAMPLE_CURRENT = 1e-10
-# sample k draws the kit's mismatch with seed k, as signoff's own samples do
-SAMPLE_SEEDS = range(1, 61)
+SAMPLES = 100
 LIBRARY = ("photoreceptor", "follower", "core", "reset")
 NGSPICE_MINUTES = 30
 
@@ -371,7 +370,12 @@ def comparators_at(references, nominal):
     )
 
 
-def blocks(runs):
+def sample_seeds(draw):
+    """Sample k draws with seed k, as signoff's own samples do, or with draw * 10000 + k, as its --seed draw does."""
+    return [draw * 10000 + k if draw else k for k in range(1, SAMPLES + 1)]
+
+
+def blocks(runs, draw=0):
     references = deck_params("benches/references.spice", runs.root)
     points = {current: operating_points(runs, current) for current in CURRENTS}
     comparators = comparators_at(references, points[SAMPLE_CURRENT])
@@ -383,7 +387,7 @@ def blocks(runs):
         os.replace(os.path.join(runs.folder, "reset.raw"), os.path.join(runs.folder, f"{name}.raw"))
         resets[current] = reset_figures(os.path.join(runs.folder, f"{name}.raw"), comparators)
         resets[current]["rate"] = need(figures, ("rate_points_per_s",), name)[0]
-    samples = [operating_points(runs, SAMPLE_CURRENT, seed) for seed in SAMPLE_SEEDS]
+    samples = [operating_points(runs, SAMPLE_CURRENT, seed) for seed in sample_seeds(draw)]
     caps, units = capacitors(runs.netlist, runs.header)
     noise_total, follower_gain, frequency, psd = noise_figures(runs)
     return {
@@ -482,6 +486,7 @@ def largest(differences):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibazo.blocks")
     parser.add_argument("--ramps", action="store_true", help="also run the whole-pixel ramps and print the model's error")
+    parser.add_argument("--seed", type=int, default=0, help="draw the samples as signoff's --seed does (0: seed k for sample k)")
     arguments = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -493,7 +498,7 @@ def main(argv=None):
         print(f"blocks: error: {error}", file=sys.stderr)
         return 1
     try:
-        figures = blocks(runs)
+        figures = blocks(runs, arguments.seed)
         with open(os.path.join(folder, "blocks.json"), "w") as handle:
             json.dump(figures, handle, indent=1)
         out, _ = predictions(figures)

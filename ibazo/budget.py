@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -35,14 +36,15 @@ def sigma_limit(root):
     return rows[0]["max"]
 
 
-def simulate(root, corner):
+def simulate(root, corner, seed=0):
     """The model's block runs at one corner, through signoff; returns their folder."""
     if not os.path.isfile(os.path.join(root, LAYOUT)):
         result = subprocess.run(["make", "-s", LAYOUT], cwd=root)
         if result.returncode != 0:
             raise BudgetError(f"make {LAYOUT} failed")
-    out = os.path.join("build", "budget", corner)
+    out = os.path.join("build", "budget", corner if seed == 0 else f"{corner}_seed{seed}")
     command = ["signoff", "sim", CONFIGURATION, "model_blocks", "--corner", corner, "--samples", "0", "--out", out]
+    command += ["-D", f"model_seed={seed}"]
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     folder = os.path.join(root, out, "spec", "model_blocks", corner)
     if result.returncode != 0:
@@ -68,18 +70,23 @@ def table(figures, corner, limit):
     lines = [
         f"Threshold spread at 100 pA, {corner}, from the model's block runs ({out['mv_per_point']:.3f} mV at vdiff a point)",
         "",
-        "| Term | ON mV | ON points | ON share | OFF mV | OFF points | OFF share |",
-        "|---|---|---|---|---|---|---|",
+        "| Term | From | ON mV | ON points | ON share | OFF mV | OFF points | OFF share |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for term in spread.terms:
-        share_on = 100 * term.on_mv**2 / variance_on if variance_on else 0.0
-        share_off = 100 * term.off_mv**2 / variance_off if variance_off else 0.0
+    rows = [(term.name, term.source, term.on_mv**2, term.off_mv**2) for term in spread.terms]
+    rows.append(("covariance of the sampled terms", spread.terms[0].source, spread.covariance_on, spread.covariance_off))
+    for name, source, on, off in rows:
+        share_on = 100 * on / variance_on if variance_on else 0.0
+        share_off = 100 * off / variance_off if variance_off else 0.0
+        # a negative covariance shows as a negative root
+        on_mv = math.copysign(math.sqrt(abs(on)), on)
+        off_mv = math.copysign(math.sqrt(abs(off)), off)
         lines.append(
-            f"| {term.name} | {term.on_mv:.3f} | {spread.points(term.on_mv):.3f} | {share_on:.1f}% "
-            f"| {term.off_mv:.3f} | {spread.points(term.off_mv):.3f} | {share_off:.1f}% |"
+            f"| {name} | {source} | {on_mv:.3f} | {spread.points(on_mv):.3f} | {share_on:.1f}% "
+            f"| {off_mv:.3f} | {spread.points(off_mv):.3f} | {share_off:.1f}% |"
         )
     lines.append(
-        f"| total | {spread.total_on_mv:.3f} | {spread.sigma_on:.3f} | 100% "
+        f"| total | | {spread.total_on_mv:.3f} | {spread.sigma_on:.3f} | 100% "
         f"| {spread.total_off_mv:.3f} | {spread.sigma_off:.3f} | 100% |"
     )
     lines += [
@@ -93,6 +100,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ibazo.budget")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--run", help="a model bench's run folder with blocks.json, in place of new block runs")
+    parser.add_argument("--seed", type=int, default=0, help="draw the samples as signoff sim --seed does")
     arguments = parser.parse_args(argv)
     root = os.getcwd()
     corners = known_corners(root)
@@ -100,7 +108,7 @@ def main(argv=None):
         print(f"budget: error: unknown corner '{arguments.corner}'; known corners: {', '.join(corners)}", file=sys.stderr)
         return 2
     try:
-        folder = arguments.run or simulate(root, arguments.corner)
+        folder = arguments.run or simulate(root, arguments.corner, arguments.seed)
         lines = table(load(folder), arguments.corner, sigma_limit(root))
     except (BudgetError, model.ModelError) as error:
         print(f"budget: error: {error}", file=sys.stderr)

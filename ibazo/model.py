@@ -1,7 +1,7 @@
 """Thresholds, spread, array share and noise event rate from block figures."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -208,21 +208,44 @@ class Kit:
 
 @dataclass
 class Term:
+    """A term's own sigma at vdiff. A sampled term moves each sample's threshold; the kit's add in power."""
+
     name: str
     on_mv: float
     off_mv: float
+    source: str
+    sampled: bool = True
 
 
+# The sampled terms are not added in power: each sample's threshold comes from the threshold
+# equation with that sample's figures, as each transistor sample's does, so that their covariance
+# over the samples stays in the total. Sample k of the block runs draws as sample k of the pixel.
+# The kit's terms add in power.
 @dataclass
 class Spread:
     terms: list
+    sampled_on_mv: float
+    sampled_off_mv: float
     volts_per_point: float
     total_on_mv: float = field(init=False)
     total_off_mv: float = field(init=False)
 
     def __post_init__(self):
-        self.total_on_mv = math.sqrt(sum(term.on_mv**2 for term in self.terms))
-        self.total_off_mv = math.sqrt(sum(term.off_mv**2 for term in self.terms))
+        self.total_on_mv = math.sqrt(self.sampled_on_mv**2 + sum(term.on_mv**2 for term in self.kit_terms))
+        self.total_off_mv = math.sqrt(self.sampled_off_mv**2 + sum(term.off_mv**2 for term in self.kit_terms))
+
+    @property
+    def kit_terms(self):
+        return [term for term in self.terms if not term.sampled]
+
+    @property
+    def covariance_on(self):
+        """Covariance of the sampled terms over the samples, in mV squared."""
+        return self.sampled_on_mv**2 - sum(term.on_mv**2 for term in self.terms if term.sampled)
+
+    @property
+    def covariance_off(self):
+        return self.sampled_off_mv**2 - sum(term.off_mv**2 for term in self.terms if term.sampled)
 
     def points(self, mv):
         return 1e-3 * mv / self.volts_per_point
@@ -240,6 +263,24 @@ def sample_sigma(values):
     return float(np.std(np.asarray(values, dtype=float), ddof=1))
 
 
+def sample_corner(corner, samples, index):
+    """The corner with sample index's reset level, trip points and slope."""
+    comparators = replace(
+        corner.comparators,
+        reset_level=samples.reset_level[index],
+        trip_on=samples.trip_on[index],
+        trip_off=samples.trip_off[index],
+    )
+    return replace(corner, comparators=comparators, slope={**corner.slope, samples.current: samples.slope[index]})
+
+
+def sample_thresholds(corner, samples):
+    """theta_on and theta_off of each sample, in points."""
+    corners = [sample_corner(corner, samples, index) for index in range(len(samples.slope))]
+    current = samples.current
+    return [each.threshold_on(current) for each in corners], [each.threshold_off(current) for each in corners]
+
+
 def spread(corner, samples, kit):
     """Sigma of each term at vdiff, in mV, for ON and OFF, at the samples' current."""
     current = samples.current
@@ -254,15 +295,23 @@ def spread(corner, samples, kit):
     on_points = corner.threshold_on(current)
     off_points = corner.threshold_off(current)
     slope = sample_sigma(samples.slope) / float(np.mean(samples.slope))
+    points = f"{len(samples.slope)} operating points"
     terms = [
-        Term("amplifier offset", amplifier, amplifier),
-        Term("ON comparator offset", 1e3 * sample_sigma(offsets_on), 0.0),
-        Term("OFF comparator offset", 0.0, 1e3 * sample_sigma(offsets_off)),
-        Term("injection step", 1e3 * kit.injection, 1e3 * kit.injection),
-        Term("C1/C2 ratio", 1e3 * kit.capacitor_ratio * on_points * volts, 1e3 * kit.capacitor_ratio * off_points * volts),
-        Term("slope", 1e3 * slope * on_points * volts, 1e3 * slope * off_points * volts),
+        Term("amplifier offset", amplifier, amplifier, points),
+        Term("ON comparator offset", 1e3 * sample_sigma(offsets_on), 0.0, points),
+        Term("OFF comparator offset", 0.0, 1e3 * sample_sigma(offsets_off), points),
+        Term("slope", 1e3 * slope * on_points * volts, 1e3 * slope * off_points * volts, points),
+        Term("injection step", 1e3 * kit.injection, 1e3 * kit.injection, "kit", sampled=False),
+        Term(
+            "C1/C2 ratio",
+            1e3 * kit.capacitor_ratio * on_points * volts,
+            1e3 * kit.capacitor_ratio * off_points * volts,
+            "kit",
+            sampled=False,
+        ),
     ]
-    return Spread(terms, volts)
+    on, off = sample_thresholds(corner, samples)
+    return Spread(terms, 1e3 * sample_sigma(on) * volts, 1e3 * sample_sigma(off) * volts, volts)
 
 
 def normal_below(value):

@@ -77,14 +77,64 @@ def samples(step_mv=1.0, count=20):
     )
 
 
-def test_spread_adds_terms_in_power():
+SCALE = math.sqrt(20 / 19)
+NO_KIT = model.Kit(capacitor_ratio=0.0, injection=0.0)
+
+
+def test_comparator_that_follows_the_amplifier_cancels_it():
+    # trips fixed at vref: each comparator's offset equals the reset level, so no threshold moves
     result = model.spread(corner(), samples(), model.Kit(capacitor_ratio=0.0, injection=1e-3))
-    amplifier = math.sqrt(20 / 19)
-    # the reset level moves both the amplifier and the comparator terms, one device set each
-    assert result.terms[0].on_mv == pytest.approx(amplifier, rel=1e-9)
-    assert result.terms[1].on_mv == pytest.approx(amplifier, rel=1e-9)
-    assert result.total_on_mv == pytest.approx(math.sqrt(2 * amplifier**2 + 1.0), rel=1e-9)
+    assert result.terms[0].on_mv == pytest.approx(SCALE, rel=1e-9)
+    assert result.terms[1].on_mv == pytest.approx(SCALE, rel=1e-9)
+    assert result.sampled_on_mv == pytest.approx(0.0, abs=1e-9)
+    assert result.covariance_on == pytest.approx(-2 * SCALE**2, rel=1e-9)
+    assert result.total_on_mv == pytest.approx(1.0, rel=1e-9)
     assert result.sigma_on == pytest.approx(result.total_on_mv * 1e-3 / VOLTS_PER_POINT, rel=1e-9)
+
+
+def independent_samples(amplifier_mv, comparator_mv):
+    # orthogonal sign patterns over 20 samples: no covariance between the two offsets
+    first = [1 if index % 2 else -1 for index in range(20)]
+    second = [1 if index % 4 < 2 else -1 for index in range(20)]
+    levels = [1e-3 * amplifier_mv * sign for sign in first]
+    return model.Samples(
+        current=1e-10,
+        reset_level=levels,
+        trip_on=[VREF + level - 1e-3 * comparator_mv * sign for level, sign in zip(levels, second)],
+        trip_off=[VREF + level for level in levels],
+        slope=[SLOPE for _ in first],
+    )
+
+
+def test_spread_of_independent_samples_adds_in_power():
+    result = model.spread(corner(), independent_samples(1.0, 2.0), NO_KIT)
+    assert result.terms[0].on_mv == pytest.approx(SCALE, rel=1e-9)
+    assert result.terms[1].on_mv == pytest.approx(2 * SCALE, rel=1e-9)
+    assert result.covariance_on == pytest.approx(0.0, abs=1e-9)
+    assert result.total_on_mv == pytest.approx(math.sqrt(5) * SCALE, rel=1e-9)
+    # OFF trips follow the reset level: the amplifier alone
+    assert result.total_off_mv == pytest.approx(SCALE, rel=1e-9)
+
+
+def test_kit_injection_adds_in_power():
+    result = model.spread(corner(), independent_samples(1.0, 2.0), model.Kit(capacitor_ratio=0.0, injection=2e-3))
+    term = next(term for term in result.terms if term.name == "injection step")
+    assert not term.sampled and term.on_mv == pytest.approx(2.0, rel=1e-9)
+    assert result.total_on_mv == pytest.approx(math.sqrt(5 * SCALE**2 + 4.0), rel=1e-9)
+    assert result.total_off_mv == pytest.approx(math.sqrt(SCALE**2 + 4.0), rel=1e-9)
+
+
+def test_capacitor_ratio_scales_with_the_threshold():
+    result = model.spread(corner(), independent_samples(0.0, 0.0), model.Kit(capacitor_ratio=0.01, injection=0.0))
+    assert result.total_on_mv == pytest.approx(10 * corner().threshold_on(1e-10) * VOLTS_PER_POINT, rel=1e-9)
+
+
+def test_sample_slope_scales_its_threshold():
+    steep = model.Samples(current=1e-10, reset_level=[0.0] * 10, trip_on=[VREF] * 10, trip_off=[VREF] * 10, slope=[1.25 * SLOPE] * 10)
+    on, off = model.sample_thresholds(corner(), steep)
+    lag = RATE * DELAY
+    assert on[0] - lag == pytest.approx((corner().threshold_on(1e-10) - lag) / 1.25, rel=1e-9)
+    assert off[-1] - lag == pytest.approx((corner().threshold_off(1e-10) - lag) / 1.25, rel=1e-9)
 
 
 def test_array_share_of_a_high_mean():
@@ -185,7 +235,8 @@ def test_budget_table_from_a_run_folder(tmp_path, capsys):
     (tmp_path / "blocks.json").write_text(json.dumps(figures()))
     assert budget.main(["--corner", "tt", "--run", str(tmp_path)]) == 0
     text = capsys.readouterr().out
-    assert "| amplifier offset | 1.026 |" in text
+    assert "| amplifier offset | 20 operating points | 1.026 |" in text
+    assert "| covariance of the sampled terms | 20 operating points |" in text and "| total | | 1.027 |" in text
     assert "| total |" in text and "at most 2.5 points" in text
 
 
@@ -215,3 +266,9 @@ def test_reset_run_fails_on_a_record_it_cannot_read(name):
     _, comparators = reset_comparators()
     with pytest.raises(blocks.RunError):
         blocks.reset_figures(str(CASES / name), comparators)
+
+
+def test_sample_seeds_follow_signoff():
+    assert blocks.sample_seeds(0)[:3] == [1, 2, 3]
+    assert blocks.sample_seeds(101)[0] == 1010001 and blocks.sample_seeds(101)[-1] == 1010100
+    assert len(blocks.sample_seeds(0)) == blocks.SAMPLES == 100

@@ -72,19 +72,23 @@ switch's injection step and the residue of the reset, the closed-loop gain of th
 slope of the photoreceptor and follower (d vsf / d ln I_ph). The model bench (`python3 -m ibazo.blocks --ramps`,
 bench model of signoff/ibazo.toml) takes these from block runs at each corner on the extracted core: operating
 points and a bisection of each threshold source at 10 pA, 100 pA and 1 nA, one reset on a ramp at vpr at each
-current's ramp rate, 60 mismatch samples of the operating points at 100 pA, and .noise at vpr. It then runs the
+current's ramp rate, 100 mismatch samples of the operating points at 100 pA, and .noise at vpr. It then runs the
 whole-pixel ramps at the three currents and prints model_error_on and model_error_off, the largest absolute
 difference between the model's and the transistors' mean thresholds. The signed differences are printed as
 difference_on_* and difference_off_*.
 
-The spread over an array adds, term by term, the amplifier's offset as it stays in the reset level and each
-comparator's offset (from the samples), the injection step's mismatch and the C1/C2 ratio (from the kit's mismatch
-coefficients and the extracted devices), and the slope's spread. `python -m ibazo.budget --corner NAME` prints it.
-At tt (model bench of the last CI run), one point is 3.93 mV at vdiff, and the model gives a sigma of 0.85 points
-for ON and 0.86 for OFF, most of it from the comparators (2.7 mV each) and the amplifier (1.95 mV). The model also
-gives the share of an array that misses a 20% step or fires on a 5% step, and the rate of noise events from Rice's
-formula for the threshold crossings of the noise at vdiff. The [datasheet](doc/datasheet.md) has these figures at
-every corner.
+The spread over an array takes each sample's threshold from the same equations with that sample's reset level (the
+amplifier's offset as it stays in the reset level), trip points (each comparator's offset) and slope, and adds in
+power the injection step's mismatch and the C1/C2 ratio (from the kit's mismatch coefficients and the extracted
+devices). The block decks instantiate the photoreceptor, follower and core in the pixel's order, so sample k draws
+the devices of the pixel's sample k, and `-D model_seed=N` draws the samples as `signoff sim ... --seed N` does.
+`python -m ibazo.budget --corner NAME` prints each term, their covariance over the samples and the total. At tt
+(`signoff sim signoff/ibazo.toml model_blocks --corner tt`), one point is 3.93 mV at vdiff, and the model gives a
+sigma of 0.90 points for ON and 0.88 for OFF, most of it from the comparators (2.5 and 2.8 mV) and the amplifier
+(2.3 mV). A 100-sample sigma is known to about 7%; the design notes (section Model) compare the model with 100-sample
+pixel runs on the same draws and on others. The model also gives the share of an array that misses a 20% step or
+fires on a 5% step, and the rate of noise events from Rice's formula for the threshold crossings of the noise at
+vdiff. The [datasheet](doc/datasheet.md) has these figures at every corner.
 
 The pixel has no synthesised logic. The reset is a transistor circuit (cells/reset.spice), so there is no RTL,
 Icarus test or OpenROAD flow, and its faults are planted in the transistors.

@@ -189,6 +189,53 @@ bisecting each threshold source with 16 operating points, which gives the same t
 seeds gave the same offsets, those of the header's own seed=1. The block runs write one header a sample with its seed and mismatch switch
 set, as signoff's own sample runs do.
 
+**Spread under the transistors.** The model's ON sigma read 7 to 11% under the 30-sample rows at every corner, and
+a 100-sample run on a fresh seed at fs_1v62_0c gave 1.09/1.04 points against its 0.94/0.94 (design review,
+finding 26). No term of the circuit was missing. The block decks instantiate the photoreceptor, follower and core
+in the pixel's order, so block sample k draws the devices of pixel sample k: over 100 samples the reset level of
+each block sample matched vdiff less vref before the releases of the ramps sample with the same seed to 0.08 mV
+(sigma, correlation 0.999), and the model's threshold of each sample followed the transistors' with a correlation
+of 0.99 (ON) and 0.98 (OFF) at tt and fs_1v62_0c. Three things made the gap:
+
+- The model added the amplifier's and each comparator's offset in power, as independent terms. Over a finite set of
+  samples two independent offsets still have a covariance, and the gap had one sign at every corner because the
+  same draws recur at every corner: on seeds 1 to 30, those of the sigma rows, it raised the ON variance by 23%
+  at tt. The model now takes each sample's threshold from the threshold equation with that sample's reset level,
+  trip points and slope, as the ramps bench takes each transistor sample's, and adds only the kit's terms
+  (injection step, C1/C2) in power. It takes 100 samples in place of 60.
+- The draws themselves. A 100-sample sigma is known to about 7%, and seeds 1 to 100 draw a low amplifier offset:
+  2.31 mV at fs_1v62_0c against 2.91, 2.81 and 2.65 mV for fresh seed 101, fresh seed 202 and seeds 101 to 200
+  (the last two from the block operating points alone, through a scratch bench).
+  Over those 400 samples the model gives 1.08/1.06 points at fs_1v62_0c, against 0.99/0.96 on seeds 1 to 100.
+  The model's share of an array that misses a 20% step there is 0.005% on seeds 1 to 100 and 0.018% on the 400.
+  `-D model_seed=N` draws the model's samples as `signoff sim ... --seed N` draws the pixel's, so that the two are
+  compared on the same draws.
+- The ramps bench's first ON event at fs_1v62_0c. The prime's ON event fires on the prime's rising edge, and there
+  the hold is short enough that in 12 to 14 samples of 100 the release comes within about 25 us of the edge's end,
+  while the photoreceptor still lags the edge. The first judged ON threshold then reads up to 2 points low. It
+  raises the ON sigma of 100 samples by 8% there; at tt every release comes at least 60 us after the edge.
+
+Checked and found small: the extracted core's 1 um fingers are already in the block runs, which simulate the
+extraction that signoff hands them. The pixel's mV per point, fitted between resets, varied 0.2% (sigma) over the
+samples, so the closed-loop gain's spread is about 0.03 point. The release step, read from the ramps records, spreads
+0.24 mV after ON events and 0.54 mV after OFF events at tt (0.36 and 0.73 mV at fs_1v62_0c), against the kit
+estimate of 0.25 and 0.30 mV; in the model it would raise the OFF sigma by 1 to 2%, and a release run for each sample
+(a scratch deck with one OFF and one ON release) took 9 s, so the kit's estimate stays. Bisecting the comparators with vdiff at their own thresholds instead of the
+reset level moved the trip points by under 0.01 mV.
+
+Threshold sigma at 100 pA in points, 100 samples, extracted core. The pixel figures are `signoff sim
+signoff/ibazo.toml ramps --corner C --at iph=1e-10 --samples 100 [--seed 101] -j 3` (`python3 -m ibazo.samples`,
+and the same runs without each sample's first ON event), the model's `signoff sim signoff/ibazo.toml model_blocks
+--corner C [-D model_seed=101] -j 1` and `python -m ibazo.budget --corner C --run FOLDER`. Seeds 1 to 100 are
+signoff's default draw; fresh seed 101 is samples 1010001 to 1010100.
+
+| Corner | Seeds | Pixel ON | Pixel ON, first event left out | Pixel OFF | Model ON | Model OFF |
+|---|---|---|---|---|---|---|
+| tt | 1 to 100 | 0.90 | 0.89 | 0.91 | 0.90 | 0.88 |
+| tt | fresh seed 101 | 1.06 | 1.05 | 1.06 | 1.06 | 1.04 |
+| fs_1v62_0c | 1 to 100 | 1.06 | 0.98 | 0.99 | 0.99 | 0.96 |
+| fs_1v62_0c | fresh seed 101 | 1.26 | 1.17 | 1.16 | 1.16 | 1.14 |
+
 ## Below 10 pA
 
 The function and threshold rows stop at 10 pA. `make curves` runs the ramps and steps down to 1 pA, and two
