@@ -3,8 +3,8 @@ ibazo refractory: time from each event to the reopened switch, on a ramp that ke
 .include cells/pixel.spice
 .include benches/fixture.spice
 
-* about the refractory period at this ib_refr (0.2 nA gives some 370 us)
-.param refractory_estimate = {75f / ib_refr}
+* about the refractory period at this ib_refr (0.2 nA gives 340 to 420 us)
+.param refractory_estimate = {85f / ib_refr}
 .param events = 5
 
 * timing

@@ -35,16 +35,17 @@ XMactive_p active idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 a
 XMrst_b_on rst_b on_latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst_b_off rst_b off_latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst_p rst idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* The release runs at about 50 us/V on 0.2 nA each way,
+* The release runs at about 100 us/V on 0.1 nA each way at the default ib_refr,
 * so that the amplifier takes back the switch's charge while it still conducts.
+* Its step stays flat up to about 5 us/V, which the top of the refractory table (4 nA) reaches.
 * Each starver sits on the rail side, so that no precharged node steps rst or rst_b.
 XMrst_n rst idle rst_starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst_starve rst_starve release_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrst_b_pu rst_b active rst_b_starve vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The injection is flattest over the corners at 0.64 um. At 0.84 um rst_b rose more slowly.
 XMrst_b_starve rst_b_starve release_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* release bias, 0.2 nA in each branch
-XMrelease_source release_p ib_refr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* release bias, half of ib_refr in each branch, so that the hold takes most of a short refractory period
+XMrelease_source release_p ib_refr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrelease_p release_p release_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrelease_mirror release_n release_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrelease_n release_n release_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

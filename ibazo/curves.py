@@ -18,7 +18,7 @@ CONFIG = "signoff/ibazo.toml"
 LIMITS = "signoff/ibazo.limits.toml"
 CURRENTS = [1e-12, 3e-12, 1e-11, 3e-11, 1e-10, 3e-10, 1e-9, 3e-9, 1e-8]
 # the refractory table of the README, smallest to largest
-REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9]
+REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9, 4e-9]
 DEFAULT_REFRACTORY_CURRENT = 2e-10
 NOISE_PHOTOCURRENT = 1e-10
 WAVEFORM_CORNER = "tt"
