@@ -6,7 +6,7 @@
 * bias currents
 Iib_pr ib_pr 0 10n
 Iib_sf vdd ib_sf 1n
-Iib_amp vdd ib_amp 2n
+Iib_amp vdd ib_amp 4n
 Iib_cmp vdd ib_cmp 1n
 .param ib_refr=0.2n
 Iib_refr vdd ib_refr {ib_refr}

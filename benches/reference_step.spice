@@ -9,7 +9,7 @@
 * reference through 100 kOhm, with a small step
 Vvref vref_source 0 PWL(0 {vref} {t_step} {vref} {t_step + edge} {vref + step})
 Rvref vref_source vref 100k
-Iib_amp vdd ib_amp 2n
+Iib_amp vdd ib_amp 4n
 Iib_cmp vdd ib_cmp 1n
 
 Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd 0 core

@@ -244,8 +244,13 @@ of ln photocurrent at the five corners, and a 100-sample mismatch run on a fresh
        fs_1v62_0c gave 1.09 ON and 1.04 OFF against the model's 0.94 and 0.94, so the model's share of an array
        that misses a 20% step was about 20 times optimistic there.
      - moderate
-     - SPREAD_FIX
-     - SPREAD_RUN
+     - The model takes each sample's threshold from the threshold equation with that sample's reset level, trip
+       points and slope, so that the covariance of the offsets counts, over 100 samples drawn as the pixel's are
+       (``-D model_seed``).
+     - 100-sample pixel runs against the model at tt and fs_1v62_0c, on seeds 1 to 100 and on fresh seed 101,
+       outside CI (design notes, section Model). At tt the model is within 4%. At fs_1v62_0c it is within 2% once
+       the ramps bench's first ON event is left out, and 7 to 8% under for ON with it: that event follows the
+       prime's edge too closely, a fault of the bench that is still open.
 
 Review of the plan for the array
 --------------------------------
@@ -292,7 +297,11 @@ their last column names the bench or check that is to cover them.
        release step 3.7 times larger and the reset noise three times larger, and a follower boost stores vsf
        U_T ln(boost) low and needs 29 us to settle back.
      - moderate
-     - REFRACTORY_FIX
+     - The hold scales with ib_refr and the release takes half of it, so that at the table's top (4 nA) the
+       release runs at about 5 us/V and the period is 17 to 21 us. The amplifier's tail is doubled (ib_amp 4 nA),
+       so that it settles from the switch's closing within the short hold. At 10 pA and ss_1v62_0c the
+       photoreceptor still moves after 21 us and one return step is missed, so function_short_refractory stays
+       open (design notes, section Refractory period).
      - refractory bench (refractory_short, refractory_long); ramps and steps at the largest ib_refr at every
        corner (threshold_on_short, threshold_off_short, function_short_refractory), printing the residue;
        ``make curves`` for the whole table.

@@ -10,7 +10,7 @@ Vcontrast contrast 0 0
 * bias currents, as the pixel fixture
 Iib_pr ib_pr 0 10n
 Iib_sf vdd ib_sf 1n
-Iib_amp vdd ib_amp 2n
+Iib_amp vdd ib_amp 4n
 Iib_cmp vdd ib_cmp 1n
 
 Xpr pd vpr ib_pr vdd 0 photoreceptor

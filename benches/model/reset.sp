@@ -24,7 +24,7 @@ Rvref vref_source vref 100k
 
 * bias currents, as the pixel fixture
 Iib_sf vdd ib_sf 1n
-Iib_amp vdd ib_amp 2n
+Iib_amp vdd ib_amp 4n
 Iib_cmp vdd ib_cmp 1n
 .param ib_refr=0.2n
 Iib_refr vdd ib_refr {ib_refr}

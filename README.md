@@ -18,12 +18,12 @@ about 14 points with an untrimmed pixel-to-pixel spread of at most 2.5 points (1
 More light raises vpr, and the inverting differencing amplifier turns that into a fall of vdiff. An ON event is
 vdiff falling below von = vref - 53 mV, an OFF event vdiff rising above voff = vref + 53 mV. Each event sets a
 latch in the reset block, which closes the switch across C2 for the hold time, set by ib_refr on a 45 fF ramp
-capacitor. From the event to rst falling through half the supply the hold is 240 to 320 us over the corners at
-0.2 nA (`make curves`, extracted core, in the datasheet with other values of ib_refr). The amplifier then sits
-in unity gain, and C1 stores the follower's level with the amplifier's offset (auto-zeroing), so vdiff answers
-only to the change of light since the last event. The switch closes fast and opens slowly (about 50 us/V on rst
-and rst_b), so that the amplifier takes back most of the switch's channel charge and the release step hardly
-depends on the supply (design notes, section Reset). The blocks are hand-written SPICE under `cells/`, one block
+capacitor. The amplifier then sits in unity gain, and C1 stores the follower's level with the amplifier's offset
+(auto-zeroing), so vdiff answers only to the change of light since the last event. The switch closes fast and
+opens slowly (about 100 us/V on rst and rst_b at the default ib_refr, from half of ib_refr), so that the amplifier
+takes back most of the switch's channel charge and the release step hardly depends on the supply (design notes,
+section Reset). ib_refr alone sets the refractory period, from the event until the switch is open again (section
+Refractory period). The blocks are hand-written SPICE under `cells/`, one block
 a file. The core (differencing amplifier, capacitor array, reset switch, both comparators and their masters) is
 drawn by `layout/core.py`.
 
@@ -231,9 +231,9 @@ outside the pixel. The references come from bench sources through 100 kOhm each.
 |---|---|---|
 | ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |
 | ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |
-| ib_amp | 2 nA pushed in | nfet master, 1:5 amplifier tail |
+| ib_amp | 4 nA pushed in | nfet master, 1:5 amplifier tail |
 | ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |
-| ib_refr | 0.2 nA pushed in | nfet master, 1:1 hold ramp, and 0.2 nA into each of the two release limiters |
+| ib_refr | 0.2 nA pushed in; 20 pA to 4 nA in the refractory mode | nfet master, 1:1 hold ramp, and half of ib_refr into each of the two release limiters |
 | vref | 0.90 V | amplifier reference and reset level |
 | von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |
 

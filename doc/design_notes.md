@@ -95,6 +95,50 @@ diodes of the same length, and every ratio was checked in simulation.
 **Leakage of short pfets.** A 0.15 um pfet leaks about 30 nA per um at ff_1v98_70c, so every logic device is
 0.25 um long or more.
 
+## Refractory period
+
+**Hold and release on one ratio.** With the release limiters at ib_refr 1:1, hold and release both scale as
+1/ib_refr, and 2 nA gave 26.8 to 34.4 us from the event to rst below 0.3 V (hold 21 to 28 us, release about 6 us,
+refractory bench at the five corners). A top setting short enough at the slowest corner would have run the release
+faster than 5 us/V, where its step no longer stays flat. The release bias now takes half of ib_refr (a w=1 source
+on the w=2 master), so that at 4 nA the release runs as it did at 2 nA while the hold halves: 17.0 to 21.2 us at
+4 nA and 3371 to 5574 us at 20 pA. At the default 0.2 nA the period grew from about 300 to 370 us to 344 to 420 us,
+and the ramps at tt and 10 pA read 13.13/13.74 points against 13.09/13.79 before.
+
+**Amplifier still settling after a short hold.** At 4 nA the mean ON threshold of the ramps rose 1.5 to 3.3 points
+over the default's (15.57 against 13.1 at tt and 10 pA) and single OFF thresholds spread from 9.2 to 17.9 points,
+while the residue stayed near 1 mV. The switch closes in about 0.2 us and shares vdiff's charge with va, which
+dips 24 mV and pulls vsf 20 mV down through C1. The amplifier (10 nA tail) needs about 5 us to bring va back, and
+the follower, whose 1 nA sink pulls down slowly, ends 3.5 mV high. After a 12 us hold the amplifier's inner nodes
+are still moving when the switch opens, and va creeps 0.6 mV over the next 40 us, which moves vdiff about 10 mV
+away from von. After the 21 to 28 us hold of 2 nA the ON thresholds were within 0.4 point of the default's. Runs
+with larger constant biases (tt, 10 pA, 4 nA, scratch decks) show where it settles: ib_amp at 10 nA gave
+13.31/13.53 points and ib_sf at 5 nA 12.99/13.86, while 5 pF on the amplifier's bias line gave 15.82/12.91.
+Three attempts within the reset block and the switch's drive failed:
+
+- Closing edges clamped near the switch's threshold (an nfet follower lifts rst to about 1.2 V and a pfet pulls
+  rst_b to about 0.7 V at once, the rest at the release's rate): the switch still turned on within about 0.5 us,
+  va still dipped 20 mV, and ON read 16.2 points.
+- A tail boost of the amplifier in reset, 40 more tail units (five times the tail) switched by rst: the boost
+  faded while the switch opened, and the ramps bench saw ON events after the contrast fell.
+- The same boost switched by the latches, so that it ends as the release starts: the amplifier's reset level moves
+  with its tail current, and the thresholds read 7.9 (ON) and 21.4 (OFF) points.
+
+With the release at half of ib_refr alone, the steps bench at 4 nA gave 4 wrong responses at tt and 10 pA, 2 and 3
+at ss_1v62_0c at 10 pA and 100 pA and 3 at ff_1v62_70c at 10 pA: the prime left the pixel up to 9.5 points from
+its reset level, since ON ran high, so the first 5% step fired and later steps started from the wrong level.
+
+**Amplifier tail doubled.** ib_amp is now 4 nA, a 20 nA tail, at every setting, for about 22 nW. At 4 nA of
+ib_refr the ramps' means are 12.1 to 15.5 points ON and 11.7 to 15.4 OFF over the corners at 10 pA, 100 pA and
+1 nA, ON and OFF within 0.8 point of each other, and every step response is right except one (scratch runs of
+the steps and ramps benches at the five corners). The 2x latency at 1 nA fell from about 17.5 to 13.4 to 14.4 us.
+
+**Return step at 10 pA and 0 C.** The one wrong response left is at ss_1v62_0c and 10 pA: the +20% step fires
+early, because the 5% steps before it leave the pixel 5 points towards ON, and the photoreceptor (time constant
+above 100 us there) still rises 3.5 points after the switch opens 21 us later. The return step then moves vdiff
+46.5 mV against the 53 mV window. A 25 us period cannot wait for that photoreceptor, so function_short_refractory
+stays in signoff/pending with this figure.
+
 ## Pixel and benches
 
 **Latches flipped by the simulator.** Even with separate latches, a latch with no input active flipped within
