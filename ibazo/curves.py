@@ -28,6 +28,8 @@ WAVEFORM_AFTER = 100e-6
 
 THRESHOLD_FIGURES = ("threshold_on", "threshold_off", "events_on", "events_off", "residue_mv")
 LATENCY_FIGURES = ("latency_on_2x_us", "latency_off_2x_us", "latency_on_20_us", "latency_off_20_us", "wrong_events")
+# a 20% step that the pixel missed has no latency; wrong_events counts the miss
+MISSED_STEP_FIGURES = ("latency_on_20_us", "latency_off_20_us")
 NOISE_FIGURES = ("vpr_rms_mv", "noise_circuit_mv", "noise_shot_mv", "noise_ktc_mv")
 REFRACTORY_FIGURES = ("refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events", "residue_mv")
 RATE_FIGURES = ("interval_min_us", "max_rate_per_s")
@@ -120,7 +122,12 @@ def thresholds_and_latency(runs, failures):
                 folder = bench_folder(run, bench, iph=current)
                 row = {"corner": run["corner"], "iph_a": number(current)}
                 try:
-                    row.update(take(read_figures(os.path.join(folder, "post.log")), names, folder))
+                    figures = read_figures(os.path.join(folder, "post.log"))
+                    needed = names
+                    if bench == "steps" and figures.get("wrong_events", 0) > 0:
+                        needed = [name for name in names if name not in MISSED_STEP_FIGURES]
+                    row.update({name: figures.get(name, "") for name in names})
+                    row.update(take(figures, needed, folder))
                 except CurvesError as error:
                     failures.append(str(error))
                     row.update({name: "" for name in names})

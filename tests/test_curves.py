@@ -92,6 +92,32 @@ def test_a_failed_run_is_recorded(tmp_path):
     assert latency[0]["latency_on_2x_us"] == ""
 
 
+def test_a_missed_step_has_no_latency(tmp_path):
+    def post(bench, current):
+        if bench == "ramps":
+            return "threshold_on = 13\nthreshold_off = 14\nevents_on = 3\nevents_off = 3\nresidue_mv = -0.8\n"
+        wrong = 1 if current == 1e-12 else 0
+        latency_20 = "" if wrong else "latency_on_20_us = 40\n"
+        return f"wrong_events = {wrong}\nlatency_off_2x_us = 17.5\nlatency_on_2x_us = 17\n{latency_20}latency_off_20_us = 41\n"
+
+    failures = []
+    _, latency = curves.thresholds_and_latency(sweep(tmp_path, post), failures)
+    assert failures == []
+    assert latency[0]["latency_on_20_us"] == "" and latency[0]["wrong_events"] == 1
+    assert latency[1]["latency_on_20_us"] == 40
+
+
+def test_a_step_latency_missing_without_a_miss_is_a_failure(tmp_path):
+    def post(bench, current):
+        if bench == "ramps":
+            return "threshold_on = 13\nthreshold_off = 14\nevents_on = 3\nevents_off = 3\nresidue_mv = -0.8\n"
+        return "wrong_events = 0\nlatency_off_2x_us = 17.5\nlatency_on_2x_us = 17\nlatency_off_20_us = 41\n"
+
+    failures = []
+    curves.thresholds_and_latency(sweep(tmp_path, post), failures)
+    assert len(failures) == len(curves.CURRENTS) and failures[0].endswith("printed no latency_on_20_us")
+
+
 def test_load_reads_numbers():
     rows = curves.load(str(CURVES), "refractory.csv", ["ib_refr_a", "refractory_us"], CORNERS)
     assert rows[3]["ib_refr_a"] == 2e-10 and rows[3]["refractory_us"] == 300.0
