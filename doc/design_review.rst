@@ -248,9 +248,10 @@ of ln photocurrent at the five corners, and a 100-sample mismatch run on a fresh
        points and slope, so that the covariance of the offsets counts, over 100 samples drawn as the pixel's are
        (``-D model_seed``).
      - 100-sample pixel runs against the model at tt and fs_1v62_0c, on seeds 1 to 100 and on fresh seed 101,
-       outside CI (design notes, section Model). At tt the model is within 4%. At fs_1v62_0c it is within 2% once
-       the ramps bench's first ON event is left out, and 7 to 8% under for ON with it: that event follows the
-       prime's edge too closely, a fault of the bench that is still open.
+       outside CI (design notes, section Model). On the design as it stands (seeds 1 to 100) the model is within
+       2% for ON at tt and within 1% at fs_1v62_0c once the ramps bench's first ON event is left out (4% under
+       with it: that event follows the prime's edge too closely, a fault of the bench that is still open). For
+       OFF it is 6% under at tt and 5% under at fs_1v62_0c, so the 5% asked for is not quite met.
 
 Review of the plan for the array
 --------------------------------

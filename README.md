@@ -29,41 +29,78 @@ drawn by `layout/core.py`.
 
 ## Results
 
-The figures below come from the last `make check` (CI's `bash .ci/run`, in a fresh clone), that is
-`signoff run signoff/ibazo.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss_1v62_0c,
-ff_1v98_70c, fs_1v62_0c (fs, 1.62 V, 0 C, low passives) and ff_1v62_70c (ff, 1.62 V, 70 C, low passives). Every
-pixel row simulates the photoreceptor, follower and reset from the schematic and the core from Magic's
-extraction of build/gds/core.gds. signoff's own table calls these rows "met on the schematic" because three of
-the four blocks are schematic; the run folder (build/signoff/ibazo/netlists/core.spice) holds the extracted core
-that they used. The noise and photoreceptor-stability rows simulate the schematic photoreceptor and follower
-alone, and the model rows compare the model with the transistors. The sigma rows use 30 fixed-seed samples at each
-corner. That run ends SIGNOFF PASS, with all three planted faults of the pixel caught.
+The figures below come from the last `make check`, that is `signoff run signoff/ibazo.toml` at the five corners
+of the specification: tt (1.8 V, 27 C), ss_1v62_0c, ff_1v98_70c, fs_1v62_0c (fs, 1.62 V, 0 C, low passives) and
+ff_1v62_70c (ff, 1.62 V, 70 C, low passives). Every pixel row simulates the photoreceptor, follower and reset from
+the schematic and the core from Magic's extraction of build/gds/core.gds. signoff's own table calls these rows "met
+on the schematic" because three of the four blocks are schematic; the run folder
+(build/signoff/ibazo/netlists/core.spice) holds the extracted core that they used. The noise and
+photoreceptor-stability rows simulate the schematic photoreceptor and follower alone, and the model rows compare
+the model with the transistors. The sigma rows run 30 fixed-seed samples at each of the five corners, as the lock
+names them.
+
+That run ends SIGNOFF OPEN, with every locked row that is built met at the default setting and all three planted
+faults of the pixel caught. Open, in `signoff/pending`, which signoff prints on every run: the four rows of the
+shared bias generator and the array (not built yet) and the project's own function_short_refractory, missed by one
+step response (section Refractory period).
 
 | Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|---|
-| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.91 | 1.01 | 0.83 | 1.05 | 0.87 |
-| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.86 | 0.95 | 0.75 | 0.92 | 0.73 |
-| threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.1 / 12.9 | 14.3 / 14.1 | 12.2 / 11.5 | 14.5 / 14.3 | 12.2 / 11.6 |
-| threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.8 / 13.3 | 15.3 / 14.4 | 12.4 / 11.6 | 15.1 / 14.5 | 12.7 / 11.9 |
-| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.6 | 17.7 | 16.4 | 17.4 |
-| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.8 | 17.6 | 16.3 | 17.4 |
+| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.92 | 1.03 | 0.83 | 1.04 | 0.84 |
+| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.89 | 0.93 | 0.78 | 0.94 | 0.74 |
+| threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.2 / 12.9 | 14.4 / 13.9 | 12.2 / 11.5 | 14.8 / 14.3 | 12.4 / 11.7 |
+| threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.4 / 13.0 | 15.1 / 14.0 | 12.2 / 11.3 | 14.7 / 13.9 | 12.4 / 11.6 |
+| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 13.8 | 13.9 | 14.0 | 12.9 | 13.7 |
+| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 13.7 | 13.9 | 13.8 | 12.6 | 13.5 |
 | idle_events, 10 pA for 20 ms | 0 events | 0 | 0 | 0 | 0 | 0 |
 | noise_vpr, 100 pA, estimate from .noise and kT/C | at most 1.0 mV | 0.55 | 0.49 | 0.63 | 0.55 | 0.63 |
-| static_power, 100 pA | at most 220 nW, at tt | 141.5 | | | | |
+| static_power, 100 pA | at most 220 nW, at tt | 180.3 | | | | |
 | function_tt and function, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 0 | 0 | 0 | 0 |
 | photoreceptor_stability, worst of 10 pA to 1 nA | at most 20% | 2.2 | 1.5 | 3.0 | 3.2 | 3.0 |
-| amplifier_stability | at most 10% | 0 | 0 | 0 | 0 | 0 |
+| amplifier_stability | at most 10% | 0 | 0 | 0.001 | 0 | 0 |
 | startup, latch forced set and cleared | 0 wrong | 0 | 0 | 0 | 0 | 0 |
-| model_error_on, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.24 | 0.22 | 0.13 | 0.32 | 0.18 |
-| model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.13 | 0.36 | 0.18 | 0.26 | 0.11 |
+| model_error_on, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.14 | 0.16 | 0.14 | 0.36 | 0.11 |
+| model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.17 | 0.67 | 0.16 | 0.69 | 0.06 |
 
-The locked sigma rows carry no corners key, so signoff runs their samples at tt alone. The rows
-threshold_sigma_on_corners and threshold_sigma_off_corners of signoff/ibazo.toml hold the same limits at all five
-corners, and the sigma figures above are theirs. On the schematic the sigma was 0.86/0.84 points at tt and
-0.95/0.90 at fs_1v62_0c (30 samples, `signoff sim ... --schematic`, before the slow release). A 30-sample sigma
-is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same seed gives other
-samples on the schematic and on the extraction. The one open item, the locked sigma rows' missing corners, is
-in `signoff/pending`, which signoff prints on every run.
+A 30-sample sigma is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same
+seed gives other samples on the schematic and on the extraction.
+
+## Refractory period
+
+ib_refr alone sets the refractory period, the time from an event's rising edge until the switch is open again (rst
+below 0.3 V). The hold ramp discharges at ib_refr and the two release limiters run at half of it, so the period
+scales as 1/ib_refr, and the default of 0.2 nA, which every locked row uses, gives 344 to 420 us over the corners.
+`make curves` runs the refractory bench (1 nA, a ramp that keeps the pixel firing) over the table below at the five
+corners, on the extracted core:
+
+Refractory period in us, from each event to rst below 0.3 V:
+
+| ib_refr | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c | Highest event rate (1/s) |
+|---|---|---|---|---|---|---|
+| 20 pA | 4073 | 4081 | 5574 | 3371 | 4415 | 134 to 204 |
+| 50 pA | 1644 | 1652 | 1793 | 1364 | 1459 | 426 to 504 |
+| 100 pA | 827 | 831 | 855 | 688 | 699 | 885 to 992 |
+| 200 pA (default) | 415 | 417 | 420 | 346 | 344 | 1740 to 1960 |
+| 500 pA | 167 | 167 | 167 | 139 | 137 | 4140 to 4690 |
+| 1 nA | 83.6 | 84.0 | 83.5 | 69.6 | 68.2 | 7750 to 8710 |
+| 2 nA | 41.9 | 42.2 | 41.8 | 34.9 | 34.1 | 14000 to 15500 |
+| 4 nA | 21.1 | 21.2 | 20.9 | 17.5 | 17.0 | 24200 to 27400 |
+
+The project's own rows in signoff/ibazo.toml hold the mode at the table's ends, from the same `make check`. Each is
+a mode beyond the specification.
+
+| Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
+|---|---|---|---|---|---|---|
+| refractory_short, 4 nA | at most 25 us | 21.1 | 21.2 | 21.0 | 17.5 | 17.0 |
+| refractory_long, 20 pA | at least 2000 us | 4073 | 4081 | 5574 | 3371 | 4415 |
+| threshold_on_short, 4 nA, 10 pA / 1 nA | 10 to 25 points | 13.8 / 13.6 | 15.3 / 15.0 | 12.6 / 12.2 | 15.5 / 14.8 | 12.7 / 12.1 |
+| threshold_off_short, 4 nA, 10 pA / 1 nA | 10 to 25 points | 13.6 / 13.2 | 14.8 / 14.2 | 12.5 / 11.7 | 15.4 / 14.5 | 13.1 / 12.3 |
+| function_short_refractory, 4 nA, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 1 (10 pA) | 0 | 0 | 0 |
+
+At the shortest setting the thresholds stay within 1.1 points of the default's. The one miss is the return of a
+20% step at 10 pA and ss_1v62_0c: the photoreceptor, slower than 100 us there, still rises some 3.5 points after
+the switch opens 21 us after the event, so the return falls short of the OFF threshold. Design notes, section
+Refractory period, has the attempts and their figures; the row stays open with this figure.
 
 ## Model
 
@@ -84,7 +121,7 @@ power the injection step's mismatch and the C1/C2 ratio (from the kit's mismatch
 devices). The block decks instantiate the photoreceptor, follower and core in the pixel's order, so sample k draws
 the devices of the pixel's sample k, and `-D model_seed=N` draws the samples as `signoff sim ... --seed N` does.
 `python -m ibazo.budget --corner NAME` prints each term, their covariance over the samples and the total. At tt
-(`signoff sim signoff/ibazo.toml model_blocks --corner tt`), one point is 3.93 mV at vdiff, and the model gives a
+(`signoff sim signoff/ibazo.toml model_blocks --corner tt`), one point is 3.94 mV at vdiff, and the model gives a
 sigma of 0.90 points for ON and 0.88 for OFF, most of it from the comparators (2.5 and 2.8 mV) and the amplifier
 (2.3 mV). A 100-sample sigma is known to about 7%; the design notes (section Model) compare the model with 100-sample
 pixel runs on the same draws and on others. The model also gives the share of an array that misses a 20% step or
@@ -112,7 +149,8 @@ Icarus test or OpenROAD flow, and its faults are planted in the transistors.
 | faults | the planted layout fault (one C1 unit left off the va strap) fails LVS |
 
 The benches' shortest runs at the four crossings of the specification's ranges that are not corners are in
-doc/corners.md, from `make crossings`. Every row was met there.
+doc/corners.md, from `make crossings`. Every locked row was met there. function_short_refractory was missed at
+10 pA at the two crossings at 0 C (2 wrong responses each), for the same reason as at ss_1v62_0c.
 
 ## Emulator card
 
@@ -145,18 +183,23 @@ below the estimate as the photocurrent rises.
 
 Missing files or figures, or a photocurrent without a model bench run, end the card with one line on stderr that
 names each of them, and exit status 1; an unknown corner ends it with exit status 2 and the list of known corners.
-The output has this shape; the values in angle brackets are filled in from the final sign-off run:
+From the `make check` above, at tt and 100 pA:
 
     $ python -m ibazo.card --corner tt
-    v2e:  --pos_thres <on> --neg_thres <off> --sigma_thres <sigma> --cutoff_hz <cutoff> --leak_rate_hz <leak> --shot_noise_rate_hz <noise> --refractory_period <seconds>
-    ESIM: --contrast_threshold_pos=<on> --contrast_threshold_neg=<off> --refractory_period_ns=<nanoseconds>
+    v2e:  --pos_thres 0.132 --neg_thres 0.133 --sigma_thres 0.0092 --cutoff_hz 9350 --leak_rate_hz 0.020 --shot_noise_rate_hz 8.2e-11 --refractory_period 0.000415
+    ESIM: --contrast_threshold_pos=0.132 --contrast_threshold_neg=0.133 --refractory_period_ns=415000
 
-    Corner tt, photocurrent 100 pA, sign-off run build/signoff/ibazo (verdict <verdict>, signoff <version>).
+    Corner tt, photocurrent 100 pA, sign-off run build/signoff/ibazo (verdict OPEN, signoff 1.6c).
 
     | Flag | Value | Source | Corner | Netlist |
     |---|---|---|---|---|
-    | --pos_thres, --contrast_threshold_pos | <on> | transistor_on_100pA_points = <points> points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
-    | ... one row for each figure of the table above ... |
+    | --pos_thres, --contrast_threshold_pos | 0.132 | transistor_on_100pA_points = 13.2 points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
+    | --neg_thres, --contrast_threshold_neg | 0.133 | transistor_off_100pA_points = 13.33 points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
+    | --sigma_thres | 0.0092 | threshold_sigma_on = 0.925 points, the larger of ON and OFF (OFF 0.887), 30 samples at iph=1e-10 (spec/values.csv) | tt | extracted core |
+    | --cutoff_hz | 9350 | cutoff_100pA_hz, .ac of the photoreceptor and follower at vpr (spec/model/tt/command.log) | tt | schematic |
+    | --leak_rate_hz | 0.020 | leak_rate_per_s of the idle row at iph=1e-11, 20 ms: vdiff drifts +1.06 mV/s towards voff, OFF events, where v2e's leak events are ON events (spec/idle/tt_iph_1e-11/post.log) | tt | extracted core |
+    | --shot_noise_rate_hz | 8.2e-11 | noise_event_rate_per_s, ON and OFF, from .noise at vpr at 100 pA (spec/model/tt/command.log) | tt | model |
+    | --refractory_period, --refractory_period_ns | 0.000415, 415000 | refractory_us = 415, from each event to rst below 0.3 V, the threshold rows' ramps at iph=1e-09 and the default ib_refr (spec/ramps/tt_iph_1e-09/post.log) | tt | extracted core |
 
 ## Core layout
 
@@ -194,7 +237,7 @@ scripts and the model bench with build/venv/bin/python.
     make datasheet                      # doc/datasheet.md and its plots, after make check and make curves
     python -m ibazo.card --corner tt    # v2e and ESIM flags from the last sign-off run
     make check                          # the test command: pytest, then signoff run on every configuration
-    make curves                         # the datasheet's sweep, outside CI (about 21 min on 8 cores)
+    make curves                         # the datasheet's sweep, outside CI (about an hour at -j 4)
     make picture                        # doc/core_layout.png from the GDS
     make crossings                      # shortest benches at the crossings, outside CI: doc/corners.md
 

@@ -128,16 +128,19 @@ With the release at half of ib_refr alone, the steps bench at 4 nA gave 4 wrong 
 at ss_1v62_0c at 10 pA and 100 pA and 3 at ff_1v62_70c at 10 pA: the prime left the pixel up to 9.5 points from
 its reset level, since ON ran high, so the first 5% step fired and later steps started from the wrong level.
 
-**Amplifier tail doubled.** ib_amp is now 4 nA, a 20 nA tail, at every setting, for about 22 nW. At 4 nA of
+**Amplifier tail doubled.** ib_amp is now 4 nA, a 20 nA tail, at every setting. With the amplifier's other two
+branches that costs 39 nW: the static power at tt is 180.3 nW against 141.5 before (limit 220). At 4 nA of
 ib_refr the ramps' means are 12.1 to 15.5 points ON and 11.7 to 15.4 OFF over the corners at 10 pA, 100 pA and
-1 nA, ON and OFF within 0.8 point of each other, and every step response is right except one (scratch runs of
-the steps and ramps benches at the five corners). The 2x latency at 1 nA fell from about 17.5 to 13.4 to 14.4 us.
+1 nA, ON and OFF within 0.8 point of each other, and every step response is right except one (steps and ramps at
+the five corners). At the default setting the 2x latency at 1 nA fell from 16.3 to 17.8 us to 12.6 to 14.0 us and
+the threshold sigma did not move beyond the 30-sample error (`make check`).
 
 **Return step at 10 pA and 0 C.** The one wrong response left is at ss_1v62_0c and 10 pA: the +20% step fires
 early, because the 5% steps before it leave the pixel 5 points towards ON, and the photoreceptor (time constant
 above 100 us there) still rises 3.5 points after the switch opens 21 us later. The return step then moves vdiff
 46.5 mV against the 53 mV window. A 25 us period cannot wait for that photoreceptor, so function_short_refractory
-stays in signoff/pending with this figure.
+stays in signoff/pending with this figure. At the crossings ss_1v98_0c and ff_1v98_0c the same case gave 2 wrong
+responses each (`make crossings`).
 
 ## Pixel and benches
 
@@ -279,6 +282,14 @@ signoff's default draw; fresh seed 101 is samples 1010001 to 1010100.
 | tt | fresh seed 101 | 1.06 | 1.05 | 1.06 | 1.06 | 1.04 |
 | fs_1v62_0c | 1 to 100 | 1.06 | 0.98 | 0.99 | 0.99 | 0.96 |
 | fs_1v62_0c | fresh seed 101 | 1.26 | 1.17 | 1.16 | 1.16 | 1.14 |
+
+These runs came before the release at half of ib_refr and the doubled amplifier tail (section Refractory period).
+With both, seeds 1 to 100 give the pixel 0.92 (0.90 without the first ON event) and 0.94 points at tt and 1.04
+(0.99) and 1.02 at fs_1v62_0c, against the model bench's 0.90/0.88 and 1.00/0.97 in `make check`. ON is within
+5% at both corners once the first ON event is left out; OFF is 6% under at tt and 5% under at fs_1v62_0c, inside
+the 7% to which 100 samples know a sigma, but not within the 5% asked for. The pixel figures are `signoff sim
+signoff/ibazo.toml ramps --corner tt,fs_1v62_0c --at iph=1e-10 --samples 100 -j 4`, each sample's thresholds read
+again from its record with the extractor.
 
 ## Below 10 pA
 
