@@ -126,8 +126,8 @@ def thresholds_and_latency(runs, failures):
                     needed = names
                     if bench == "steps" and figures.get("wrong_events", 0) > 0:
                         needed = [name for name in names if name not in MISSED_STEP_FIGURES]
+                    take(figures, needed, folder)
                     row.update({name: figures.get(name, "") for name in names})
-                    row.update(take(figures, needed, folder))
                 except CurvesError as error:
                     failures.append(str(error))
                     row.update({name: "" for name in names})
