@@ -42,8 +42,14 @@ crossings: $(GDS)
 	$(PYTHON) -m ibazo.corners build/crossings $(CROSSINGS) > build/crossings/corners.md && \
 	mv build/crossings/corners.md doc/corners.md && exit $$status
 
-# The datasheet's sweep, outside CI: build/curves/ and its record.md
+# The datasheet's sweep, outside CI: build/curves/ and its record.md, which names the commit.
+# A tree whose design files differ from that commit would give curves of no commit, so it is refused.
+DESIGN_FILES := cells benches layout signoff
+
 curves: $(GDS)
+	@if [ -n "$$(git status --porcelain -- $(DESIGN_FILES))" ]; then \
+	    echo "curves: error: $(DESIGN_FILES) differ from the commit; commit them first:" >&2; \
+	    git status --short -- $(DESIGN_FILES) >&2; exit 1; fi
 	$(PYTHON) -m ibazo.curves --out build/curves
 
 # doc/datasheet.md and its plots, from the last make check and make curves

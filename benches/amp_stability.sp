@@ -1,5 +1,6 @@
 ibazo differencing amplifier in its reset loop: overshoot on a small reference step
 .param iph=100p
+.include benches/biases.spice
 
 Vdd vdd 0 {vdd}
 
@@ -8,7 +9,7 @@ Vvpr vpr_source 0 0.9
 Rvpr vpr_source vpr 10meg
 Cvpr vpr 0 80f
 Xfollower vpr vsf ib_sf vdd 0 follower
-Iib_sf vdd ib_sf 1n
+Iib_sf vdd ib_sf {ib_sf}
 
 * reset held on
 Vrst rst 0 {vdd}

@@ -2,14 +2,16 @@
 
 .include benches/photodiode.spice
 .include benches/references.spice
+.include benches/biases.spice
 
 * bias currents
-Iib_pr ib_pr 0 10n
-Iib_sf vdd ib_sf 1n
-Iib_amp vdd ib_amp 4n
-Iib_cmp vdd ib_cmp 1n
-.param ib_refr=0.2n
+Iib_pr ib_pr 0 {ib_pr}
+Iib_sf vdd ib_sf {ib_sf}
+Iib_amp vdd ib_amp {ib_amp}
+Iib_cmp vdd ib_cmp {ib_cmp}
 Iib_refr vdd ib_refr {ib_refr}
+* about the refractory period at this ib_refr (0.2 nA gives 340 to 420 us)
+.param refractory_estimate = {85f / ib_refr}
 
 * reference through 100 kOhm
 Vvref vref_source 0 {vref}

@@ -2,13 +2,14 @@ ibazo photoreceptor noise at vpr, 1 Hz to 1 MHz
 .param iph=100p
 Vdd vdd 0 {vdd}
 .include benches/photodiode.spice
+.include benches/biases.spice
 Vcontrast contrast 0 0
 * ngspice current sources are silent: the photodiode's shot noise is added below
 Bcurrent photocurrent 0 V = {iph} * exp(v(contrast)) + 1f * pow(2, (temper - 27) / 8)
 Bkelvin kelvin 0 V = temper + 273.15
 Iprobe 0 pd dc 0 ac 1
-Ipr ib_pr 0 10n
-Isf vdd ib_sf 1n
+Ipr ib_pr 0 {ib_pr}
+Isf vdd ib_sf {ib_sf}
 Xpr pd vpr ib_pr vdd 0 photoreceptor
 Xsf vpr vsf ib_sf vdd 0 follower
 Cload vsf 0 520f

@@ -2,8 +2,22 @@
 * The slow pole scales with iph, and so do the settling times and the prime's edges.
 .param tau_slow = {40f * 0.026 / (0.75 * iph)}
 .param t_settle = {2m + 10 * tau_slow}
-.param t_rest = {1m + 10 * tau_slow}
 .param prime_edge = {0.2m + 20 * tau_slow}
 .param prime_depth = -0.3
+
+* Each prime event fires part way up its edge. Its reset is held at prime_refr until the edge and the
+* photoreceptor have settled, and ib_refr then ends it within one refractory period of the setting under
+* test, so that the pixel starts the judged part at its reset level at every setting.
+.param prime_refr = 5p
+.param prime_settle = {0.1m + 10 * tau_slow}
+.param held_early = 0.2m
+.param t_rest = {prime_settle + 1.5 * refractory_estimate + 1m}
 .param t_prime = {t_settle + prime_edge + t_rest}
 .param t_primed = {t_prime + prime_edge + t_rest}
+
+* draws back all of ib_refr but prime_refr while each prime event is held
+.param held = {ib_refr - prime_refr}
+Iprime_refr ib_refr vdd PWL(0 0 {t_settle - held_early} 0 {t_settle - held_early + 1u} {held}
++ {t_settle + prime_edge + prime_settle} {held} {t_settle + prime_edge + prime_settle + 1u} 0
++ {t_prime - held_early} 0 {t_prime - held_early + 1u} {held}
++ {t_prime + prime_edge + prime_settle} {held} {t_prime + prime_edge + prime_settle + 1u} 0)

@@ -1,6 +1,7 @@
 * core in its reset loop, with a small step on vref
 * The deck drives vsf, rst and rst_b.
 .include benches/references.spice
+.include benches/biases.spice
 .param step=10m
 .param edge=1u
 .param t_step=200u
@@ -9,8 +10,8 @@
 * reference through 100 kOhm, with a small step
 Vvref vref_source 0 PWL(0 {vref} {t_step} {vref} {t_step + edge} {vref + step})
 Rvref vref_source vref 100k
-Iib_amp vdd ib_amp 4n
-Iib_cmp vdd ib_cmp 1n
+Iib_amp vdd ib_amp {ib_amp}
+Iib_cmp vdd ib_cmp {ib_cmp}
 
 Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd 0 core
 * reset block inputs

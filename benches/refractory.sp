@@ -3,8 +3,6 @@ ibazo refractory: time from each event to the reopened switch, on a ramp that ke
 .include cells/pixel.spice
 .include benches/fixture.spice
 
-* about the refractory period at this ib_refr (0.2 nA gives 340 to 420 us)
-.param refractory_estimate = {85f / ib_refr}
 .param events = 5
 
 * timing
@@ -25,7 +23,7 @@ Vcontrast contrast 0 PWL(0 0 {t_settle} 0 {t_settle + 10u} -0.3 {t_prime} -0.3 {
 + {t_ramp} 0 {t_top} {rise} {t_bottom} 0 {t_stop} 0)
 Vwindow window 0 PWL(0 0 {t_ramp} 0 {t_ramp + 1n} 1)
 
-.save v(contrast) v(window) v(vdd) v(on) v(off) v(vref) v(xpixel.rst) v(xpixel.vdiff)
+.save v(contrast) v(window) v(vdd) v(on) v(off) v(vref) v(xpixel.rst) v(xpixel.vdiff) v(xpixel.xcore.va)
 
 .csparam t_stop={t_stop}
 .csparam step={step}
@@ -35,6 +33,7 @@ set num_threads=1
 tran $&step $&t_stop 0 $&step
 let rst = v(xpixel.rst)
 let vdiff = v(xpixel.vdiff)
-write refractory.raw v(contrast) v(window) v(vdd) v(on) v(off) rst vdiff v(vref)
+let va = v(xpixel.xcore.va)
+write refractory.raw v(contrast) v(window) v(vdd) v(on) v(off) rst vdiff v(vref) va
 .endc
 .end

@@ -9,9 +9,10 @@ ibazo photoreceptor stability on small photocurrent steps
 .param tend={3 * tset}
 Vdd vdd 0 {vdd}
 .include benches/photodiode.spice
+.include benches/biases.spice
 Vcontrast contrast 0 PWL(0 0 {tup} 0 {tup + edge} {contrast_step} {tdown} {contrast_step} {tdown + edge} 0)
-Ipr ib_pr 0 10n
-Isf vdd ib_sf 1n
+Ipr ib_pr 0 {ib_pr}
+Isf vdd ib_sf {ib_sf}
 Xpr pd vpr ib_pr vdd 0 photoreceptor
 Xsf vpr vsf ib_sf vdd 0 follower
 Cload vsf 0 520f

@@ -15,6 +15,10 @@ LARGE_STEP_POINTS = 50.0
 FLAT_TOLERANCE = 1e-7
 # the switch counts as open again once rst is below the nfet's threshold
 REOPENED_VOLTS = 0.3
+# vdiff leaving va by this much and by twice it fixes the capture time
+CAPTURE_VOLTS = 1e-3
+# the release starts when rst falls below this share of the supply
+RELEASE_SHARE = 0.9
 FIRING_EVENTS = 3
 DRIFT_POINTS = 1001
 
@@ -22,7 +26,7 @@ DRIFT_POINTS = 1001
 # part of the record, so events while settling and priming are ignored
 NODES = {
     "ramps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
-    "refractory": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
+    "refractory": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref", "va"),
     "steps": ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref"),
     "idle": ("window", "vdd", "on", "off", "vdiff", "vref", "von", "voff"),
     "startup": ("contrast", "window", "vdd", "on", "off"),
@@ -86,7 +90,7 @@ def value_at(record, signal, when):
 
 def residues_mv(record):
     """vdiff less vref just before each reset ends, in mV."""
-    releases = crossings(record.time, record.rst, 0.9 * record.vdd, rising=False)
+    releases = crossings(record.time, record.rst, RELEASE_SHARE * record.vdd, rising=False)
     releases = releases[(releases >= record.start) & (releases <= record.end)]
     difference = record.vdiff - record.vref
     return [1e3 * value_at(record, difference, when) for when in releases]
@@ -111,6 +115,42 @@ def refractory_times(record):
             continue
         times.append(later[0] - when)
     return times, retriggered
+
+
+def first_apart(record, volts, after, before):
+    """First time in (after, before] at which vdiff is more than volts from va, interpolated, or None."""
+    distance = np.abs(record.vdiff - record.va)
+    inside = np.flatnonzero((distance > volts) & (record.time > after) & (record.time <= before))
+    if len(inside) == 0:
+        return None
+    at = inside[0]
+    low, high = distance[at - 1], distance[at]
+    share = min(max((volts - low) / (high - low), 0.0), 1.0) if high > low else 1.0
+    return record.time[at - 1] + share * (record.time[at] - record.time[at - 1])
+
+
+def capture_times(record):
+    """Time from each judged event until the switch stops conducting, in s. vdiff leaves va once the switch
+    has stopped conducting, so the line through its CAPTURE_VOLTS and 2 CAPTURE_VOLTS crossings after the
+    release starts is taken back to where vdiff sat on va, which makes the figure independent of the ramp's
+    speed. The last event may see no capture before the record ends."""
+    found = judged(record, events(record))
+    releases = crossings(record.time, record.rst, RELEASE_SHARE * record.vdd, rising=False)
+    times = []
+    for index, (when, _) in enumerate(found):
+        last = index + 1 == len(found)
+        following = record.time[-1] if last else found[index + 1][0]
+        later = releases[(releases > when) & (releases < following)]
+        if len(later) == 0:
+            continue
+        first = first_apart(record, CAPTURE_VOLTS, later[0], following)
+        second = first_apart(record, 2 * CAPTURE_VOLTS, later[0], following)
+        if first is None or second is None:
+            if last:
+                break
+            raise ExtractError(f"vdiff never left va after the release of the event at {when * 1e3:.3f} ms")
+        times.append(2 * first - second - when)
+    return times
 
 
 def idle_drift(record):
@@ -279,6 +319,9 @@ def figures(mode, record):
             ("threshold_off_max", max(off)),
             ("events_on", len(on)),
             ("events_off", len(off)),
+            # the first event of each polarity shows whether the prime left the pixel at its reset level
+            ("threshold_on_first", on[0]),
+            ("threshold_off_first", off[0]),
         ]
         return out + refractory_figures(*refractory_times(record)) + residue_figures(record), []
     if mode == "refractory":
@@ -287,7 +330,11 @@ def figures(mode, record):
             raise ExtractError(f"{retriggered} events fired again before the switch reopened")
         if len(times) < FIRING_EVENTS:
             raise ExtractError(f"{len(times)} events with a measured refractory period, fewer than {FIRING_EVENTS}")
-        return refractory_figures(times, retriggered) + residue_figures(record), []
+        captured = capture_times(record)
+        if len(captured) < FIRING_EVENTS:
+            raise ExtractError(f"{len(captured)} events with a measured capture time, fewer than {FIRING_EVENTS}")
+        out = refractory_figures(times, retriggered) + capture_figures(captured)
+        return out + residue_figures(record), []
     if mode == "steps":
         results, wrong_before, wrong = judged_steps(record)
         out = [("step_count", len(results)), ("wrong_events", wrong)]
@@ -310,6 +357,16 @@ def refractory_figures(times, retriggered):
         ("refractory_min_us", 1e6 * min(times)),
         ("refractory_max_us", 1e6 * max(times)),
         ("refractory_events", len(times)),
+    ]
+
+
+def capture_figures(times):
+    if not times:
+        return []
+    return [
+        ("capture_us", 1e6 * np.mean(times)),
+        ("capture_min_us", 1e6 * min(times)),
+        ("capture_max_us", 1e6 * max(times)),
     ]
 
 

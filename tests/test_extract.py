@@ -153,12 +153,47 @@ def test_refractory_times_known():
     assert figures("refractory", "refractory_known.raw")["refractory_us"] == pytest.approx(150.0, abs=0.1)
 
 
+def test_capture_times_known():
+    record = extract.load(CASES / "refractory_known.raw", "refractory")
+    # vdiff leaves va at 0.1 mV/us from 130 us after each event, 1 mV away at 140 us and 2 mV at 150 us;
+    # va sits 0.5 mV below vref, so a capture taken against vref would read 135 us, one taken before the
+    # release 0, and the 1 mV crossing alone 140 us
+    assert extract.capture_times(record) == pytest.approx([130e-6] * 4, abs=0.1e-6)
+    result = figures("refractory", "refractory_known.raw")
+    assert result["capture_us"] == pytest.approx(130.0, abs=0.1)
+    assert result["capture_min_us"] == pytest.approx(130.0, abs=0.1)
+    assert result["capture_max_us"] == pytest.approx(130.0, abs=0.1)
+    assert result["refractory_us"] == pytest.approx(150.0, abs=0.1)
+
+
+def test_vdiff_that_never_leaves_va_fails():
+    record = extract.load(CASES / "refractory_known.raw", "refractory")
+    record.vdiff = record.va.copy()
+    with pytest.raises(extract.ExtractError, match="vdiff never left va after the release of the event at 1.500 ms"):
+        extract.capture_times(record)
+
+
+def test_refractory_without_va_fails():
+    result = run("refractory", "refractory_no_va.raw")
+    assert result.returncode == 1 and result.stdout == ""
+    assert "va" in result.stderr and result.stderr.startswith("extract: error:")
+
+
 def test_event_before_the_switch_reopened_is_retriggered():
     times, retriggered = extract.refractory_times(extract.load(CASES / "refractory_retriggered.raw", "refractory"))
     assert retriggered == 1
     assert times == pytest.approx([150e-6] * 4, abs=0.1e-6)
     with pytest.raises(extract.ExtractError, match="1 events fired again before the switch reopened"):
         figures("refractory", "refractory_retriggered.raw")
+
+
+def test_ramps_print_the_first_threshold_of_each_polarity():
+    on, off = extract.ramp_thresholds(extract.load(CASES / "ramps_late_event.raw", "ramps"))
+    result = figures("ramps", "ramps_late_event.raw")
+    assert result["threshold_on_first"] == on[0] and result["threshold_off_first"] == off[0]
+    # the third ON event comes after the turn and reads a point low, so the first reads above the mean
+    assert result["threshold_on_first"] == pytest.approx(15.0, abs=0.05)
+    assert result["threshold_on"] == pytest.approx(14.67, abs=0.05)
 
 
 def test_ramps_print_the_refractory_period():

@@ -2,10 +2,11 @@ ibazo model: 3 dB bandwidth of the photoreceptor's transimpedance at vpr
 .param iph=100p
 Vdd vdd 0 {vdd}
 .include benches/photodiode.spice
+.include benches/biases.spice
 Vcontrast contrast 0 0
 Iprobe 0 pd dc 0 ac 1
-Ipr ib_pr 0 10n
-Isf vdd ib_sf 1n
+Ipr ib_pr 0 {ib_pr}
+Isf vdd ib_sf {ib_sf}
 Xpr pd vpr ib_pr vdd 0 photoreceptor
 Xsf vpr vsf ib_sf vdd 0 follower
 * C1 and its wiring, as the noise bench

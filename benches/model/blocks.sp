@@ -2,16 +2,17 @@ ibazo model: operating points, slope and comparator trip points
 .param iph=100p
 .include benches/references.spice
 .include benches/photodiode.spice
+.include benches/biases.spice
 
 Vdd vdd 0 {vdd}
 Vvref vref 0 {vref}
 Vcontrast contrast 0 0
 
 * bias currents, as the pixel fixture
-Iib_pr ib_pr 0 10n
-Iib_sf vdd ib_sf 1n
-Iib_amp vdd ib_amp 4n
-Iib_cmp vdd ib_cmp 1n
+Iib_pr ib_pr 0 {ib_pr}
+Iib_sf vdd ib_sf {ib_sf}
+Iib_amp vdd ib_amp {ib_amp}
+Iib_cmp vdd ib_cmp {ib_cmp}
 
 Xpr pd vpr ib_pr vdd 0 photoreceptor
 Xsf vpr vsf ib_sf vdd 0 follower

@@ -5,6 +5,7 @@ ibazo model: injection step, residue and comparator delay on a ramp at vpr
 .param slope_pr=0.034
 .include benches/references.spice
 .include benches/ramp_rate.spice
+.include benches/biases.spice
 
 * timing
 .param span = 45
@@ -23,10 +24,9 @@ Vvref vref_source 0 {vref}
 Rvref vref_source vref 100k
 
 * bias currents, as the pixel fixture
-Iib_sf vdd ib_sf 1n
-Iib_amp vdd ib_amp 4n
-Iib_cmp vdd ib_cmp 1n
-.param ib_refr=0.2n
+Iib_sf vdd ib_sf {ib_sf}
+Iib_amp vdd ib_amp {ib_amp}
+Iib_cmp vdd ib_cmp {ib_cmp}
 Iib_refr vdd ib_refr {ib_refr}
 
 * vpr: settle, one forced OFF and one ON event, ramp up and down

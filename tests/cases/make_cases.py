@@ -10,11 +10,14 @@ HERE = Path(__file__).resolve().parent
 VDD = 1.8
 VREF = 0.9
 EDGE = 100e-9
-ORDER = ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref")
+ORDER = ("contrast", "window", "vdd", "on", "off", "rst", "vdiff", "vref", "va")
 
 
 class Pixel:
     """An ideal event pixel: fixed thresholds, latency and hold, on a piecewise-linear contrast."""
+
+    # vdiff per ln unit of contrast
+    GAIN = 0.4
 
     def __init__(self, on_points, off_points, hold, latency_on, latency_off, residue_mv):
         self.on_points = on_points
@@ -47,6 +50,23 @@ class Pixel:
             index = int(np.searchsorted(grid, release))
         return found, resets
 
+    def vdiff(self, contrast, resets, stop):
+        """vdiff on va (the reset level) from each event until just after the release, and falling by GAIN
+        with the contrast since then."""
+        held = VREF + self.residue
+        times, values = [], []
+        start = 0.0
+        for rise, fall in [*resets, (stop, stop)]:
+            inside = [time for time in contrast[0] if start <= time < rise]
+            for time in [start, *inside, rise]:
+                times.append(time)
+                values.append(held - self.GAIN * (np.interp(time, *contrast) - np.interp(start, *contrast)))
+            if rise < stop:
+                times += [rise + EDGE, fall + 2 * EDGE]
+                values += [held, held]
+            start = fall + 2 * EDGE
+        return times, values
+
     def record(self, contrast, stop, window, found, resets, glitches_off=()):
         pulses_on = [(when, release) for (when, polarity), (_, release) in zip(found, resets) if polarity > 0]
         pulses_off = [(when, release) for (when, polarity), (_, release) in zip(found, resets) if polarity < 0]
@@ -58,8 +78,9 @@ class Pixel:
             "on": step_wave(pulses_on, VDD, stop),
             "off": step_wave(pulses_off, VDD, stop),
             "rst": step_wave(resets, VDD, stop),
-            "vdiff": step_wave([(rise, fall + 2 * EDGE) for rise, fall in resets], self.residue, stop, offset=VREF),
+            "vdiff": self.vdiff(contrast, resets, stop),
             "vref": ([0.0, stop], [VREF, VREF]),
+            "va": ([0.0, stop], [VREF + self.residue, VREF + self.residue]),
         }
         return sample(signals, stop)
 
@@ -204,16 +225,30 @@ def idle_case(folder, name, start_mv, slope_mv_per_s, names=IDLE_ORDER):
     write_raw(folder / name, sample(signals, stop), names)
 
 
-def refractory_case(folder, name, retrigger=False):
-    """Four events whose rst holds the supply for HOLD and then falls in a straight line over FALL, so that it
-    passes 0.3 V 150 us after each event; with retrigger, a fifth event comes while rst is still falling."""
+def refractory_case(folder, name, retrigger=False, names=ORDER):
+    """Four events whose rst holds the supply for 100 us and then falls in a straight line over 60 us, so that it
+    passes 0.3 V 150 us after each event; with retrigger, a fifth event comes while rst is still falling.
+    vdiff sits 50 mV from va at each event, joins va 1 us later and leaves it at 0.1 mV/us from 130 us after the
+    event."""
     hold, fall, stop = 100e-6, 60e-6, 6e-3
+    away, joined, leaves, slope = 0.05, 1e-6, 130e-6, 100.0
+    va = VREF - 0.5e-3
     found = [(1.5e-3 + 1e-3 * index, 1 if index % 2 == 0 else -1) for index in range(4)]
     if retrigger:
         found = sorted(found + [(found[1][0] + hold + fall / 3, -1)])
     pulses = [[when - EDGE, when, when + hold, when + hold + fall] for when, _ in found]
     corners = np.unique(np.concatenate([[0.0, stop], *pulses]))
     rst = np.max([np.interp(corners, pulse, [0.0, VDD, VDD, 0.0], left=0.0, right=0.0) for pulse in pulses], axis=0)
+    vdiff_times, vdiff_values = [0.0], [va + away]
+    for index, (when, _) in enumerate(found):
+        following = found[index + 1][0] if index + 1 < len(found) else stop
+        shape = [(when, va + away), (when + joined, va), (when + leaves, va), (when + leaves + away / slope, va + away)]
+        for time, value in shape:
+            if time < following:
+                vdiff_times.append(time)
+                vdiff_values.append(value)
+    vdiff_times.append(stop)
+    vdiff_values.append(vdiff_values[-1])
     signals = {
         "contrast": ([0.0, stop], [0.0, 0.0]),
         "window": step_wave([(1e-3, stop)], 1.0, stop),
@@ -221,10 +256,11 @@ def refractory_case(folder, name, retrigger=False):
         "on": step_wave([(when, when + hold) for when, polarity in found if polarity > 0], VDD, stop),
         "off": step_wave([(when, when + hold) for when, polarity in found if polarity < 0], VDD, stop),
         "rst": (corners, rst),
-        "vdiff": ([0.0, stop], [VREF, VREF]),
+        "vdiff": (vdiff_times, vdiff_values),
         "vref": ([0.0, stop], [VREF, VREF]),
+        "va": ([0.0, stop], [va, va]),
     }
-    write_raw(folder / name, sample(signals, stop), ORDER)
+    write_raw(folder / name, sample(signals, stop), names)
 
 
 class Reset:
@@ -355,6 +391,7 @@ def main(folder=HERE):
 
     refractory_case(folder, "refractory_known.raw")
     refractory_case(folder, "refractory_retriggered.raw", retrigger=True)
+    refractory_case(folder, "refractory_no_va.raw", names=[name for name in ORDER if name != "va"])
 
     columns, _ = Reset().record()
     write_raw(folder / "reset_known.raw", columns, ("window", "vdd", "vsf", "vdiff", "vref", "rst", "rst_b", "on", "off"))
