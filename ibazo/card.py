@@ -5,8 +5,23 @@ import math
 import os
 import sys
 
-from ibazo import blocks, curves, datasheet, extract
-from ibazo.datasheet import EXTRACTED, MODEL, SCHEMATIC, DatasheetError
+from ibazo import blocks, curves, extract
+from ibazo.signoff_run import (
+    EXTRACTED,
+    LIMITS,
+    MODEL,
+    SCHEMATIC,
+    RunError,
+    corner_values,
+    format_current,
+    need,
+    read_figures,
+    read_toml,
+    read_values,
+    signoff_run,
+    spec_rows,
+    table_lines,
+)
 
 POINTS = 100.0
 LEAK_CURRENT = 1e-11
@@ -35,21 +50,21 @@ def significant(value, digits):
     return f"{round(value, decimals):.{max(decimals, 0)}f}"
 
 
-def known_corners(limits=datasheet.LIMITS):
-    return [corner["name"] for corner in datasheet.read_toml(limits)["corner"]]
+def known_corners(limits=LIMITS):
+    return [corner["name"] for corner in read_toml(limits)["corner"]]
 
 
 def current_name(current):
     for known, name in blocks.CURRENT_NAMES.items():
         if math.isclose(current, known, rel_tol=1e-6):
             return known, name
-    currents = ", ".join(datasheet.format_current(known) for known in blocks.CURRENTS)
+    currents = ", ".join(format_current(known) for known in blocks.CURRENTS)
     raise CardError(f"the model bench ran its ramps at {currents}, not at {current:g} A")
 
 
 def log_figures(path, names, what):
     """Finite figures printed as "name = value" in one log."""
-    figures = datasheet.read_figures(datasheet.need(path, what))
+    figures = read_figures(need(path, what))
     missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
     if missing:
         raise CardError(f"{path} has no finite {', '.join(missing)}")
@@ -73,8 +88,8 @@ class Card:
         self.folder = folder
         self.corner = corner
         self.current, self.name = current_name(current)
-        self.report = datasheet.signoff_run(folder, "ibazo")
-        datasheet.need(os.path.join(folder, "netlists", "core.spice"), "extracted core netlist")
+        self.report = signoff_run(folder, "ibazo")
+        need(os.path.join(folder, "netlists", "core.spice"), "extracted core netlist")
         self.flags = {}
         self.rows = []
 
@@ -91,7 +106,7 @@ class Card:
         names.append("noise_event_rate_per_s")
         on, off, cutoff, noise = log_figures(path, names, "model bench log")
         where = self.where(path)
-        ramps = f"the model bench's whole-pixel ramps at {datasheet.format_current(self.current)} ({where})"
+        ramps = f"the model bench's whole-pixel ramps at {format_current(self.current)} ({where})"
         self.flags["--pos_thres"] = self.flags["--contrast_threshold_pos"] = significant(on / POINTS, THRESHOLD_DIGITS)
         self.flags["--neg_thres"] = self.flags["--contrast_threshold_neg"] = significant(off / POINTS, THRESHOLD_DIGITS)
         self.add(("--pos_thres", "--contrast_threshold_pos"), f"{names[0]} = {on:.4g} points, {ramps}", EXTRACTED)
@@ -99,18 +114,18 @@ class Card:
         self.flags["--cutoff_hz"] = significant(cutoff, CUTOFF_DIGITS)
         self.add(("--cutoff_hz",), f"{names[2]}, .ac of the photoreceptor and follower at vpr ({where})", SCHEMATIC)
         self.flags["--shot_noise_rate_hz"] = significant(noise, RATE_DIGITS)
-        source = f"{names[3]}, ON and OFF, from .noise at vpr at {datasheet.format_current(blocks.SAMPLE_CURRENT)}"
+        source = f"{names[3]}, ON and OFF, from .noise at vpr at {format_current(blocks.SAMPLE_CURRENT)}"
         self.add(("--shot_noise_rate_hz",), f"{source} ({where})", MODEL)
 
     def sigma(self):
         path = os.path.join(self.folder, "spec", "values.csv")
-        values = datasheet.read_values(path)
-        rows = datasheet.spec_rows(datasheet.LIMITS)
+        values = read_values(path)
+        rows = spec_rows(LIMITS)
         found = {}
         for polarity in ("ON", "OFF"):
             row = rows[f"threshold_sigma_{polarity.lower()}"]
             pick = f"iph={row['at']['iph']!r}"
-            found[polarity] = datasheet.corner_values(values, row["name"], [self.corner], pick, path)[self.corner]
+            found[polarity] = corner_values(values, row["name"], [self.corner], pick, path)[self.corner]
             if not math.isfinite(found[polarity]):
                 raise CardError(f"{path}: {row['name']} at {self.corner} is {found[polarity]}")
         larger = max(found, key=found.get)
@@ -148,7 +163,7 @@ class Card:
         for step in (self.model, self.sigma, self.leak, self.refractory):
             try:
                 step()
-            except (CardError, DatasheetError) as error:
+            except (CardError, RunError) as error:
                 errors.append(str(error))
         if errors:
             raise CardError("; ".join(errors))
@@ -161,12 +176,12 @@ class Card:
             "v2e:  " + " ".join(f"{flag} {self.flags[flag]}" for flag in V2E),
             "ESIM: " + " ".join(f"{flag}={self.flags[flag]}" for flag in ESIM),
             "",
-            f"Corner {self.corner}, photocurrent {datasheet.format_current(self.current)}, sign-off run {self.folder}"
+            f"Corner {self.corner}, photocurrent {format_current(self.current)}, sign-off run {self.folder}"
             f" (verdict {report.get('verdict')}, signoff {report.get('version')}).",
             "",
         ]
         rows = [[flags, value, source, self.corner, netlist] for flags, value, source, netlist in self.rows]
-        return out + datasheet.table_lines(["Flag", "Value", "Source", "Corner", "Netlist"], rows)
+        return out + table_lines(["Flag", "Value", "Source", "Corner", "Netlist"], rows)
 
 
 def main(argv=None):
@@ -177,7 +192,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corners = known_corners()
-    except (DatasheetError, KeyError) as error:
+    except (RunError, KeyError) as error:
         print(f"card: error: {error}", file=sys.stderr)
         return 1
     if arguments.corner not in corners:
@@ -185,7 +200,7 @@ def main(argv=None):
         return 2
     try:
         card = Card(arguments.run, arguments.corner, arguments.iph).build()
-    except (CardError, DatasheetError) as error:
+    except (CardError, RunError) as error:
         print(f"card: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(card.lines()).rstrip("\n"))

@@ -1,26 +1,39 @@
 """doc/datasheet.md from the sign-off runs' own folders and the curves of `make curves`."""
 
 import argparse
-import csv
-import json
 import math
 import os
 import re
 import sys
 import textwrap
-import tomllib
 
-from ibazo import curves, extract
+from ibazo import card, curves
+from ibazo.signoff_run import (
+    CONFIG,
+    CORE_LIMITS,
+    EXTRACTED,
+    KINDS,
+    LIMITS,
+    MODEL,
+    MODEL_CURRENTS,
+    POLARITIES,
+    SCHEMATIC,
+    RunError,
+    corner_values,
+    format_current,
+    item_status,
+    model_runs,
+    need,
+    read_table,
+    read_toml,
+    read_values,
+    signoff_run,
+    spec_rows,
+    table_lines,
+)
 
-LIMITS = "signoff/ibazo.limits.toml"
-CONFIG = "signoff/ibazo.toml"
-CORE_LIMITS = "signoff/core.limits.toml"
 PLOTS = ("thresholds.png", "latency.png", "event.png", "noise.png", "refractory.png", "core_layout.png")
 WIDTH = 116
-
-EXTRACTED = "extracted core"
-SCHEMATIC = "schematic"
-MODEL = "model"
 
 # name, label, simulated netlist, parameter that picks the value (else the worst), digits
 RESULTS = [
@@ -54,144 +67,12 @@ MODE_RESULTS = [
     ("threshold_off_short", "OFF threshold, 1 nA, largest ib_refr", EXTRACTED, "iph=1e-09", 1),
 ]
 
-CURRENTS = (("10pA", "10 pA"), ("100pA", "100 pA"), ("1nA", "1 nA"))
-KINDS = ("model", "transistor", "difference")
-POLARITIES = ("on", "off")
-MODEL_FIGURES = [
-    "error_on_points",
-    "error_off_points",
-    "sigma_on_points",
-    "sigma_off_points",
-    "share_missing_20_percent",
-    "share_firing_5_percent",
-    "noise_vdiff_mv",
-    "noise_event_rate_per_s",
-    "mv_per_point",
-] + [f"{kind}_{polarity}_{current}_points" for kind in KINDS for polarity in POLARITIES for current, _ in CURRENTS]
 BIAS_PORTS = ("ib_pr", "ib_sf", "ib_amp", "ib_cmp", "ib_refr", "vref", "von, voff")
 BIAS_HEADER = "| Port | Bench value | Master and ratio |"
 
 
-class DatasheetError(Exception):
+class DatasheetError(RunError):
     pass
-
-
-def need(path, what="file"):
-    if not os.path.exists(path):
-        raise DatasheetError(f"no {what} at {path}")
-    return path
-
-
-def read_json(path):
-    with open(need(path)) as handle:
-        try:
-            return json.load(handle)
-        except json.JSONDecodeError as error:
-            raise DatasheetError(f"{path} is not JSON: {error.msg} at line {error.lineno}") from None
-
-
-def read_toml(path):
-    with open(need(path), "rb") as handle:
-        return tomllib.load(handle)
-
-
-def signoff_run(folder, name):
-    """The report of a sign-off run; `signoff sim` leaves no report.json."""
-    need(folder, "sign-off folder")
-    path = os.path.join(folder, "report.json")
-    if not os.path.exists(path):
-        raise DatasheetError(f"{folder} has no report.json, so it is no sign-off run (signoff sim leaves none)")
-    report = read_json(path)
-    if report.get("name") != name:
-        raise DatasheetError(f"{path} is the report of {report.get('name')!r}, not of {name}")
-    if "spec" not in report.get("checks", {}):
-        raise DatasheetError(f"{path} has no spec check")
-    return report
-
-
-def read_values(path):
-    """Values of values.csv as {row: [(corner, parameters, value)]}."""
-    with open(need(path), newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path} has no row, where and value columns")
-        values = {}
-        for line, entry in enumerate(reader, start=2):
-            where = entry["where"].split(",")[0].split()
-            if not where:
-                raise DatasheetError(f"{path} line {line}: no corner in '{entry['where']}'")
-            try:
-                value = float(entry["value"])
-            except ValueError:
-                raise DatasheetError(f"{path} line {line}: {entry['row']} has no number ('{entry['value']}')") from None
-            values.setdefault(entry["row"], []).append((where[0], set(where[1:]), value))
-    return values
-
-
-def read_table(path):
-    """Rows of a signoff table.md as {about: {limit, unit, status}}."""
-    with open(need(path)) as handle:
-        lines = [line.strip() for line in handle if line.strip().startswith("|")]
-    if len(lines) < 3 or not lines[0].startswith("| Row | Limit |"):
-        raise DatasheetError(f"{path} is not a signoff table")
-    rows = {}
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != 8:
-            raise DatasheetError(f"{path}: a row without eight cells: {line[:60]}")
-        rows[cells[0]] = {"limit": cells[1], "unit": cells[3], "status": cells[7]}
-    return rows
-
-
-def read_figures(path):
-    with open(need(path)) as handle:
-        text = handle.read()
-    return extract.printed(text)
-
-
-def spec_rows(*paths):
-    rows = {}
-    for path in paths:
-        for row in read_toml(path).get("spec", []):
-            rows[row["name"]] = row
-    return rows
-
-
-def item_status(report, name):
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == name:
-            if item["status"] == "pass":
-                return "met"
-            return "pending" if item.get("pending") else "missed"
-    raise DatasheetError(f"the sign-off report has no row {name}")
-
-
-def corner_values(values, name, corner_names, pick, source):
-    found = values.get(name)
-    if not found:
-        raise DatasheetError(f"{source} has no row {name}")
-    result = {}
-    for corner in corner_names:
-        chosen = [value for where, given, value in found if where == corner and (pick is None or pick in given)]
-        if not chosen:
-            raise DatasheetError(f"{source} has no {name} at {corner}" + (f" {pick}" if pick else ""))
-        result[corner] = max(chosen)
-    return result
-
-
-def model_runs(folder, corner_names):
-    runs = {}
-    for corner in corner_names:
-        path = os.path.join(folder, "spec", "model", corner, "command.log")
-        if not os.path.exists(path):
-            raise DatasheetError(f"no model run at {path} (the sign-off run has no model bench at {corner})")
-        figures = read_figures(path)
-        missing = [name for name in MODEL_FIGURES if name not in figures or not math.isfinite(figures[name])]
-        if missing:
-            more = f" and {len(missing) - 1} more model figures" if len(missing) > 1 else ""
-            raise DatasheetError(f"{path} has no finite {missing[0]}{more}")
-        runs[corner] = figures
-    return runs
 
 
 def bias_table(path):
@@ -224,20 +105,8 @@ def span(rows, column):
     return min(values), max(values)
 
 
-def format_current(amperes):
-    for scale, unit in ((1e-9, "nA"), (1e-12, "pA")):
-        if amperes >= scale:
-            return f"{amperes / scale:g} {unit}"
-    return f"{amperes:g} A"
-
-
 def paragraph(*parts):
     return textwrap.fill(" ".join(parts), WIDTH, break_long_words=False, break_on_hyphens=False).splitlines() + [""]
-
-
-def table_lines(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows] + [""]
 
 
 class Inputs:
@@ -422,7 +291,7 @@ def spread(inputs):
     rows = []
     for corner in inputs.corners:
         model = inputs.models[corner]
-        for current, label in CURRENTS:
+        for current, label in MODEL_CURRENTS:
             cells = [f"{model[f'{kind}_{polarity}_{current}_points']:.2f}" for polarity in POLARITIES for kind in KINDS]
             rows.append([corner, label, *cells])
     header = ["Corner", "Photocurrent"]
@@ -487,9 +356,6 @@ def refractory(inputs):
 
 
 def emulator_card(inputs):
-    # ibazo.card builds on this module's readers, so it is imported here and not at the top
-    from ibazo import card
-
     lines = ["## Emulator card", ""]
     lines += paragraph(
         "`python -m ibazo.card --corner NAME` prints the pixel's figures as flags of the v2e and ESIM emulators, with",
@@ -616,7 +482,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         text = document(arguments.signoff, arguments.curves, arguments.out, arguments.readme, not arguments.no_model)
-    except DatasheetError as error:
+    except RunError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
     with open(arguments.out, "w") as handle:

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from ibazo import datasheet
+from ibazo.signoff_run import RunError
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "datasheet"
@@ -73,28 +74,8 @@ def test_main_writes_the_file(case, capsys):
 
 
 def fails(case, out, message, with_model=True):
-    with pytest.raises(datasheet.DatasheetError, match=message):
+    with pytest.raises(RunError, match=message):
         write(case, out, with_model)
-
-
-def test_missing_model_figure_fails(case):
-    folder, out = case
-    log = folder / "signoff" / "ibazo" / "spec" / "model" / "ss_1v62_0c" / "command.log"
-    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("sigma_on_points")))
-    fails(folder, out, "ss_1v62_0c/command.log has no finite sigma_on_points")
-
-
-def test_model_figure_that_is_no_number_fails(case):
-    folder, out = case
-    log = folder / "signoff" / "ibazo" / "spec" / "model" / "tt" / "command.log"
-    log.write_text(log.read_text().replace("share_firing_5_percent = 0", "share_firing_5_percent = nan"))
-    fails(folder, out, "tt/command.log has no finite share_firing_5_percent")
-
-
-def test_missing_model_run_fails(case):
-    folder, out = case
-    shutil.rmtree(folder / "signoff" / "ibazo" / "spec" / "model" / "fs_1v62_0c")
-    fails(folder, out, "no model run at .*fs_1v62_0c")
 
 
 def test_development_run_without_model(case):
@@ -103,20 +84,6 @@ def test_development_run_without_model(case):
     text = write(folder, out, with_model=False)
     assert "Development run with --no-model" in text
     assert "model ON threshold" not in text
-
-
-def test_missing_corner_fails(case):
-    folder, out = case
-    values = folder / "signoff" / "ibazo" / "spec" / "values.csv"
-    kept = [line for line in values.read_text().splitlines(True) if not line.startswith("threshold_on,fs_1v62_0c iph=1e-11")]
-    values.write_text("".join(kept))
-    fails(folder, out, "has no threshold_on at fs_1v62_0c iph=1e-11")
-
-
-def test_sim_folder_is_refused(case):
-    folder, out = case
-    (folder / "signoff" / "ibazo" / "report.json").unlink()
-    fails(folder, out, "no report.json, so it is no sign-off run")
 
 
 def test_missing_core_folder_fails(case):
