@@ -147,14 +147,18 @@ class Card:
     def refractory(self):
         folder = curves.run_folder(self.corner, iph=REFRACTORY_CURRENT)
         path = os.path.join(self.folder, "spec", "ramps", folder, "post.log")
-        period, retriggered = log_figures(path, ["refractory_us", "refractory_retriggered"], "ramps run log")
+        names = ["capture_us", "refractory_us", "refractory_retriggered"]
+        capture, period, retriggered = log_figures(path, names, "ramps run log")
         if retriggered:
             raise CardError(f"{path}: {retriggered:g} events fired again before the switch reopened")
-        seconds = float(significant(1e-6 * period, REFRACTORY_DIGITS))
+        # the pixel takes its new reference level when the switch stops conducting, part way down the
+        # slow release, and an emulator when its dead time ends
+        seconds = float(significant(1e-6 * capture, REFRACTORY_DIGITS))
         self.flags["--refractory_period"] = significant(seconds, REFRACTORY_DIGITS)
         self.flags["--refractory_period_ns"] = str(round(1e9 * seconds))
-        source = f"refractory_us = {period:.4g}, from each event to rst below {extract.REOPENED_VOLTS:g} V, the"
-        source += f" threshold rows' ramps at iph={REFRACTORY_CURRENT!r} and the default ib_refr ({self.where(path)})"
+        source = f"capture_us = {capture:.4g}, from each event until the switch stops conducting (vdiff leaving va by"
+        source += f" 1 mV), beside refractory_us = {period:.4g} to rst below {extract.REOPENED_VOLTS:g} V; the threshold"
+        source += f" rows' ramps at iph={REFRACTORY_CURRENT!r} and the default ib_refr ({self.where(path)})"
         self.add(("--refractory_period", "--refractory_period_ns"), source, EXTRACTED)
 
     def build(self):

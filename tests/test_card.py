@@ -34,12 +34,13 @@ def fails(run, capsys, message, *arguments, status=1):
 def test_known_case_at_100pA(run, capsys):
     status, lines, _ = call(run, capsys, "--corner", "tt")
     assert status == 0
-    # thresholds in ln units, the larger sigma (OFF), seconds for v2e and ns for ESIM
+    # thresholds in ln units, the larger sigma (OFF), and capture_us (276.4, not refractory_us 345.7) in
+    # seconds for v2e and ns for ESIM
     assert lines[0] == (
         "v2e:  --pos_thres 0.142 --neg_thres 0.164 --sigma_thres 0.013 --cutoff_hz 9350 --leak_rate_hz 0.021"
-        " --shot_noise_rate_hz 0.012 --refractory_period 0.000346"
+        " --shot_noise_rate_hz 0.012 --refractory_period 0.000276"
     )
-    assert lines[1] == "ESIM: --contrast_threshold_pos=0.142 --contrast_threshold_neg=0.164 --refractory_period_ns=346000"
+    assert lines[1] == "ESIM: --contrast_threshold_pos=0.142 --contrast_threshold_neg=0.164 --refractory_period_ns=276000"
     assert lines[3].startswith(f"Corner tt, photocurrent 100 pA, sign-off run {run} (verdict PASS")
     rows = {line.split(" | ")[0].lstrip("| "): line for line in lines if line.startswith("| --")}
     assert "threshold_sigma_off = 1.26 points, the larger of ON and OFF (ON 0.91)" in rows["--sigma_thres"]
@@ -47,7 +48,10 @@ def test_known_case_at_100pA(run, capsys):
     assert rows["--shot_noise_rate_hz"].endswith("| tt | model |")
     assert rows["--pos_thres, --contrast_threshold_pos"].endswith("| tt | extracted core |")
     assert "towards von, ON events" in rows["--leak_rate_hz"]
-    assert "spec/ramps/tt_iph_1e-09/post.log" in rows["--refractory_period, --refractory_period_ns"]
+    refractory = rows["--refractory_period, --refractory_period_ns"]
+    assert "| 0.000276, 276000 | capture_us = 276.4, from each event until the switch stops conducting" in refractory
+    assert "beside refractory_us = 345.7 to rst below 0.3 V" in refractory
+    assert "spec/ramps/tt_iph_1e-09/post.log" in refractory
 
 
 def test_other_current_and_corner(run, capsys):
@@ -56,7 +60,7 @@ def test_other_current_and_corner(run, capsys):
     # the larger sigma is ON here, and the leak drifts up towards OFF events
     assert lines[0] == (
         "v2e:  --pos_thres 0.143 --neg_thres 0.153 --sigma_thres 0.014 --cutoff_hz 850 --leak_rate_hz 0.010"
-        " --shot_noise_rate_hz 0.0045 --refractory_period 0.000402"
+        " --shot_noise_rate_hz 0.0045 --refractory_period 0.000322"
     )
     assert "towards voff, OFF events" in "\n".join(lines)
 
@@ -117,6 +121,12 @@ def test_every_missing_figure_is_named_in_one_line(run, capsys):
     log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("cutoff_100pA_hz")))
     (run / "spec" / "ramps" / "tt_iph_1e-09" / "post.log").unlink()
     fails(run, capsys, "command.log has no finite cutoff_100pA_hz; no ramps run log at ")
+
+
+def test_ramps_run_without_capture_time_fails(run, capsys):
+    log = run / "spec" / "ramps" / "tt_iph_1e-09" / "post.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("capture_us")))
+    fails(run, capsys, "post.log has no finite capture_us")
 
 
 def test_retriggered_refractory_run_fails(run, capsys):

@@ -44,7 +44,8 @@ def test_known_values_give_the_table_lines(case):
     assert "| ff_1v62_70c | 0.005 | 0 |" in lines
     assert "| 0.2 (default) | 300 | 310 | 320 | 330 | 340 |" in lines
     assert "| ON, 10 pA | +0.20 | +0.20 | +0.20 | +0.20 | +0.20 |" in lines
-    assert "| tt | 0.130 | 0.140 | 0.0090 | 9000 | 0.020 | 0.010 | 0.000340 |" in lines
+    # the card's refractory period is capture_us (272 us), not refractory_us (340 us)
+    assert "| tt | 0.130 | 0.140 | 0.0090 | 9000 | 0.020 | 0.010 | 0.000272 |" in lines
     assert "| OFF, 10 pA | -0.30 | -0.30 | -0.30 | -0.30 | -0.30 |" in lines
     assert any(line.startswith("| refractory period, largest ib_refr, 1 nA | at most 25 |") and "| 20.0 | 20.1 |" in line for line in lines)
     assert "| tt | 0.50 | 2.00 | 0.01 |" in lines

@@ -8,6 +8,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+WRITER = "tests/cases/make_datasheet_case.py"
 CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
 CURRENTS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]
 REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9]
@@ -130,23 +131,26 @@ def model_log(index):
             figures[f"transistor_{polarity}_{current}_points"] = base + step
             figures[f"model_{polarity}_{current}_points"] = base + step + 0.3
             figures[f"difference_{polarity}_{current}_points"] = 0.3
-    lines = ["model bench, synthetic, written by tests/cases/make_datasheet_case.py"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines = [f"model bench, synthetic, written by {WRITER}"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
     return "\n".join(lines) + "\n"
 
 
-def idle_log(drift, distance, polarity):
+def idle_log(writer, drift, distance, polarity):
     threshold, name = ("von", "ON") if polarity > 0 else ("voff", "OFF")
     return (
+        f"idle post script, synthetic, written by {writer}\n"
         f"vdiff drifts towards {threshold}, so its leak events are {name} events\n"
         f"events = 0\nvdiff_drift_mv_per_s = {drift:.4g}\nleak_distance_mv = {distance:.4g}\n"
         f"leak_rate_per_s = {abs(drift) / distance:.4g}\nleak_polarity = {polarity}\n"
     )
 
 
-def ramps_log(period, retriggered):
+def ramps_log(writer, capture, period, retriggered):
     return (
+        f"ramps post script, synthetic, written by {writer}\n"
         "threshold_on = 12.93\nthreshold_off = 13.26\nevents_on = 3\nevents_off = 3\n"
         f"refractory_retriggered = {retriggered}\nrefractory_us = {period:.4g}\nrefractory_events = 6\n"
+        f"capture_us = {capture:.4g}\n"
     )
 
 
@@ -206,14 +210,14 @@ def main(folder=HERE / "datasheet"):
     write_table(pixel / "spec" / "table.md", rows, values)
     write_report(pixel / "report.json", "ibazo", sorted({row for row, _, _, _ in values}), {})
     (pixel / "netlists").mkdir(parents=True, exist_ok=True)
-    (pixel / "netlists" / "core.spice").write_text("* extracted core, synthetic\n")
+    (pixel / "netlists" / "core.spice").write_text(f"* extracted core, synthetic, written by {WRITER}\n")
     for index, corner in enumerate(CORNERS):
         log = pixel / "spec" / "model" / corner / "command.log"
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(model_log(index))
         for path, text in (
-            (pixel / "spec" / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(1.0 + index, 50.0, -1)),
-            (pixel / "spec" / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(340.0 + 10 * index, 0)),
+            (pixel / "spec" / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(WRITER, 1.0 + index, 50.0, -1)),
+            (pixel / "spec" / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(WRITER, 272.0 + 8 * index, 340.0 + 10 * index, 0)),
         ):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
@@ -229,7 +233,7 @@ def main(folder=HERE / "datasheet"):
 
     curves(folder / "curves")
     (folder / "README.md").write_text(
-        "# synthetic, written by tests/cases/make_datasheet_case.py\n\n## Bias and references\n\n"
+        f"# synthetic, written by {WRITER}\n\n## Bias and references\n\n"
         "| Port | Bench value | Master and ratio |\n|---|---|---|\n"
         "| ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |\n"
         "| ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |\n"

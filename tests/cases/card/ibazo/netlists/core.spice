@@ -1,1 +1,1 @@
-* extracted core, synthetic
+* extracted core, synthetic, written by tests/cases/make_card_case.py

@@ -169,12 +169,14 @@ the model bench's three: 1e-11, 1e-10 (the default) and 1e-9 A.
 | --cutoff_hz | cutoff_*_hz, the 3 dB frequency of the transimpedance from pd to vpr (benches/model/bandwidth.sp) | model bench, .ac at --iph | schematic photoreceptor and follower |
 | --leak_rate_hz | leak_rate_per_s, the drift of vdiff (a straight line over the 20 ms window) over its distance from the comparator threshold it drifts towards | idle row, 10 pA | extracted core |
 | --shot_noise_rate_hz | noise_event_rate_per_s, ON and OFF | model bench, .noise at 100 pA | model |
-| --refractory_period (s), --refractory_period_ns | refractory_us, from each event to rst below 0.3 V | threshold rows' ramps at 1 nA, ib_refr 0.2 nA | extracted core |
+| --refractory_period (s), --refractory_period_ns | capture_us, from each event until the reset switch stops conducting (vdiff leaves va by more than 1 mV), beside refractory_us (to rst below 0.3 V) | threshold rows' ramps at 1 nA, ib_refr 0.2 nA | extracted core |
 
 v2e takes one sigma for both polarities, so the card gives the larger. v2e's leak events are ON events; the card
 says which polarity the drift of vdiff leads to. v2e scales its cutoff with intensity and takes --cutoff_hz at full
 white, so --iph should be the photocurrent of the scene's white. It applies --shot_noise_rate_hz in the darkest
-parts of the scene, while the card's rate is the model's at 100 pA.
+parts of the scene, while the card's rate is the model's at 100 pA. The pixel takes its new reference level
+when the switch stops conducting, part way down the slow release, and an emulator when its refractory period
+ends, so the card gives capture_us and not refractory_us.
 
 The .ac cutoff at tt is 993 Hz at 10 pA, 9.35 kHz at 100 pA and 84.4 kHz at 1 nA (bench model_blocks, `signoff
 sim`, schematic photoreceptor and follower), against 1.15, 11.4 and 112 kHz for one slow pole 1/(2 pi z0 Cc), with
@@ -183,7 +185,8 @@ below the estimate as the photocurrent rises.
 
 Missing files or figures, or a photocurrent without a model bench run, end the card with one line on stderr that
 names each of them, and exit status 1; an unknown corner ends it with exit status 2 and the list of known corners.
-From the `make check` above, at tt and 100 pA:
+From the `make check` above, at tt and 100 pA; that run's ramps bench printed no capture_us yet, so the refractory
+flags below are its refractory_us and are to be rerun:
 
     $ python -m ibazo.card --corner tt
     v2e:  --pos_thres 0.132 --neg_thres 0.133 --sigma_thres 0.0092 --cutoff_hz 9350 --leak_rate_hz 0.020 --shot_noise_rate_hz 8.2e-11 --refractory_period 0.000415
