@@ -9,6 +9,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from typing import NamedTuple
 
 import numpy as np
 
@@ -17,9 +18,26 @@ from ibazo import extract
 CONFIG = "signoff/ibazo.toml"
 LIMITS = "signoff/ibazo.limits.toml"
 CURRENTS = [1e-12, 3e-12, 1e-11, 3e-11, 1e-10, 3e-10, 1e-9, 3e-9, 1e-8]
-# the refractory table of the README, smallest to largest
-REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9, 4e-9]
+
+
+class RefractorySetting(NamedTuple):
+    ib_refr: float
+    ib_amp: float
+
+
+# the refractory table of the README, smallest to largest; the shortest hold needs the faster amplifier
+REFRACTORY_SETTINGS = (
+    RefractorySetting(2e-11, 2e-9),
+    RefractorySetting(5e-11, 2e-9),
+    RefractorySetting(1e-10, 2e-9),
+    RefractorySetting(2e-10, 2e-9),
+    RefractorySetting(5e-10, 2e-9),
+    RefractorySetting(1e-9, 2e-9),
+    RefractorySetting(2e-9, 2e-9),
+    RefractorySetting(4e-9, 4e-9),
+)
 DEFAULT_REFRACTORY_CURRENT = 2e-10
+DEFAULT_AMPLIFIER_CURRENT = 2e-9
 NOISE_PHOTOCURRENT = 1e-10
 WAVEFORM_CORNER = "tt"
 WAVEFORM_PHOTOCURRENT = 1e-10
@@ -31,8 +49,20 @@ LATENCY_FIGURES = ("latency_on_2x_us", "latency_off_2x_us", "latency_on_20_us", 
 # a 20% step that the pixel missed has no latency; wrong_events counts the miss
 MISSED_STEP_FIGURES = ("latency_on_20_us", "latency_off_20_us")
 NOISE_FIGURES = ("vpr_rms_mv", "noise_circuit_mv", "noise_shot_mv", "noise_ktc_mv")
-REFRACTORY_FIGURES = ("refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events", "residue_mv")
+REFRACTORY_FIGURES = (
+    "refractory_us",
+    "refractory_min_us",
+    "refractory_max_us",
+    "refractory_events",
+    "capture_us",
+    "capture_min_us",
+    "capture_max_us",
+    "residue_mv",
+)
+# each falls with every step of ib_refr
+FALLING_FIGURES = ("refractory_us", "capture_us")
 RATE_FIGURES = ("interval_min_us", "max_rate_per_s")
+REFRACTORY_COLUMNS = ("corner", "ib_refr_a", "ib_amp_a", *REFRACTORY_FIGURES, *RATE_FIGURES, "run")
 WAVEFORM_COLUMNS = ("time_us", "contrast_points", "vdiff_v", "vref_v", "rst_v", "on_v")
 
 
@@ -58,22 +88,34 @@ def run_folder(corner, **parameters):
     return "_".join([corner] + [f"{name}_{number(parameters[name])}" for name in sorted(parameters)])
 
 
+def amplifier_groups():
+    """The table's ib_refr settings by ib_amp, one signoff sim run each, in the table's order."""
+    groups = {}
+    for setting in REFRACTORY_SETTINGS:
+        groups.setdefault(setting.ib_amp, []).append(setting.ib_refr)
+    return groups
+
+
+def simulation(corner, suffix, kind, benches, at, jobs, out):
+    name = f"{corner}_{suffix}"
+    folder = os.path.join(out, "runs", name)
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0"]
+    for value in at:
+        command += ["--at", value]
+    command += ["-j", str(jobs), "--out", folder]
+    return {"name": name, "corner": corner, "kind": kind, "folder": folder, "command": command}
+
+
 def plan(corner_names, jobs, out):
     runs = []
     for corner in corner_names:
-        for kind, benches, at in (
-            # steps first, since its 1 pA run is the longest of the sweep
-            ("sweep", ["steps", "ramps"], [f"iph={listed(CURRENTS, ',')}"]),
-            ("refractory", ["refractory"], [f"ib_refr={listed(REFRACTORY_CURRENTS, ',')}"]),
-            ("noise", ["noise"], [f"iph={number(NOISE_PHOTOCURRENT)}"]),
-        ):
-            name = f"{corner}_{kind}"
-            folder = os.path.join(out, "runs", name)
-            command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0"]
-            for value in at:
-                command += ["--at", value]
-            command += ["-j", str(jobs), "--out", folder]
-            runs.append({"name": name, "corner": corner, "kind": kind, "folder": folder, "command": command})
+        # steps first, since its 1 pA run is the longest of the sweep
+        runs.append(simulation(corner, "sweep", "sweep", ["steps", "ramps"], [f"iph={listed(CURRENTS, ',')}"], jobs, out))
+        for amplifier, currents in amplifier_groups().items():
+            at = [f"ib_amp={number(amplifier)}", f"ib_refr={listed(currents, ',')}"]
+            run = simulation(corner, f"refractory_ib_amp_{number(amplifier)}", "refractory", ["refractory"], at, jobs, out)
+            runs.append({**run, "ib_amp": amplifier})
+        runs.append(simulation(corner, "noise", "noise", ["noise"], [f"iph={number(NOISE_PHOTOCURRENT)}"], jobs, out))
     return runs
 
 
@@ -149,9 +191,12 @@ def refractory_periods(runs, failures):
     for run in runs:
         if run["kind"] != "refractory":
             continue
-        for current in REFRACTORY_CURRENTS:
-            folder = bench_folder(run, "refractory", ib_refr=current)
-            row = {"corner": run["corner"], "ib_refr_a": number(current)}
+        settings = [setting for setting in REFRACTORY_SETTINGS if setting.ib_amp == run.get("ib_amp")]
+        if not settings:
+            failures.append(f"{run['name']}: no setting of the refractory table at ib_amp {run.get('ib_amp')}")
+        for setting in settings:
+            folder = bench_folder(run, "refractory", ib_amp=setting.ib_amp, ib_refr=setting.ib_refr)
+            row = {"corner": run["corner"], "ib_refr_a": number(setting.ib_refr), "ib_amp_a": number(setting.ib_amp)}
             try:
                 record = extract.load(os.path.join(folder, "refractory.raw"), "refractory")
                 figures, _ = extract.figures("refractory", record)
@@ -163,9 +208,12 @@ def refractory_periods(runs, failures):
                 row.update({name: "" for name in REFRACTORY_FIGURES + RATE_FIGURES})
             row["run"] = folder
             rows.append(row)
-        periods = [row["refractory_us"] for row in rows if row["corner"] == run["corner"]]
-        if "" not in periods and any(later >= earlier for earlier, later in zip(periods, periods[1:])):
-            failures.append(f"{run['corner']}: the refractory period does not fall with every step of ib_refr")
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        chosen = sorted((row for row in rows if row["corner"] == corner), key=lambda row: float(row["ib_refr_a"]))
+        for name in FALLING_FIGURES:
+            times = [row[name] for row in chosen]
+            if "" not in times and any(later >= earlier for earlier, later in zip(times, times[1:])):
+                failures.append(f"{corner}: {name} does not fall with every step of ib_refr")
     return rows
 
 
@@ -279,8 +327,8 @@ def record(out, runs, corner_table, failures, totals, event, seconds):
         "",
         f"Written by `make curves` (ibazo/curves.py) at commit {commit()}. Every run is `signoff sim` of {CONFIG}",
         "with --samples 0, so the pixel benches simulate the extracted core with the schematic photoreceptor, follower",
-        "and reset, and the noise bench the schematic photoreceptor and follower. The bench fixture feeds ib_refr",
-        "0.2 nA unless a run sets it.",
+        "and reset, and the noise bench the schematic photoreceptor and follower. The refractory runs set ib_refr and",
+        "ib_amp; the other runs take those of the bench fixture (benches/fixture.spice).",
         "",
         "| Corner | Process | Supply (V) | Temperature (C) | Passives |",
         "|---|---|---|---|---|",
@@ -291,7 +339,9 @@ def record(out, runs, corner_table, failures, totals, event, seconds):
     lines += [
         "",
         f"Photocurrents of the sweep: {listed(CURRENTS)} A.",
-        f"Refractory period: the refractory bench (1 nA) with ib_refr {listed(REFRACTORY_CURRENTS)} A.",
+        "Refractory period: the refractory bench (1 nA) with "
+        + "; ".join(f"ib_refr {listed(currents)} A at ib_amp {number(amplifier)} A" for amplifier, currents in amplifier_groups().items())
+        + ".",
         f"Noise: {number(NOISE_PHOTOCURRENT)} A.",
         f"Event waveforms: steps at {WAVEFORM_CORNER} and {number(WAVEFORM_PHOTOCURRENT)} A.",
         "",
@@ -355,7 +405,7 @@ def collect(out, runs, corner_table, seconds):
     event, timing = waveforms(runs, failures)
     write_csv(os.path.join(out, "thresholds.csv"), thresholds, ["corner", "iph_a", *THRESHOLD_FIGURES, "run"])
     write_csv(os.path.join(out, "latency.csv"), latency, ["corner", "iph_a", *LATENCY_FIGURES, "run"])
-    write_csv(os.path.join(out, "refractory.csv"), refractory, ["corner", "ib_refr_a", *REFRACTORY_FIGURES, *RATE_FIGURES, "run"])
+    write_csv(os.path.join(out, "refractory.csv"), refractory, REFRACTORY_COLUMNS)
     write_csv(os.path.join(out, "noise.csv"), noise, ["corner", "frequency_hz", "vpr_psd_v2_per_hz", "run"])
     write_csv(os.path.join(out, "waveforms.csv"), event, [*WAVEFORM_COLUMNS, "run"])
     record(out, runs, corner_table, failures, totals, timing, seconds)

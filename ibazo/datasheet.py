@@ -67,6 +67,7 @@ MODE_RESULTS = [
     ("threshold_off_short", "OFF threshold, 1 nA, largest ib_refr", EXTRACTED, "iph=1e-09", 1),
 ]
 
+REFRACTORY_NUMBERS = ["ib_refr_a", "ib_amp_a", "refractory_us", "capture_us", "max_rate_per_s"]
 BIAS_PORTS = ("ib_pr", "ib_sf", "ib_amp", "ib_cmp", "ib_refr", "vref", "von, voff")
 BIAS_HEADER = "| Port | Bench value | Master and ratio |"
 
@@ -136,7 +137,7 @@ class Inputs:
         try:
             self.thresholds = self.curve("thresholds.csv", ["iph_a", "threshold_on", "threshold_off"])
             self.latency = self.curve("latency.csv", ["iph_a", "latency_on_2x_us", "latency_off_2x_us", "wrong_events"])
-            self.refractory = self.curve("refractory.csv", ["ib_refr_a", "refractory_us", "max_rate_per_s"])
+            self.refractory = self.curve("refractory.csv", REFRACTORY_NUMBERS)
             self.curve("noise.csv", ["frequency_hz", "vpr_psd_v2_per_hz"])
             curves.load(curves_folder, "waveforms.csv", ["time_us", "contrast_points", "vdiff_v", "rst_v", "on_v"])
         except curves.CurvesError as error:
@@ -310,15 +311,19 @@ def spread(inputs):
 def pivot(inputs, column, digits):
     rows = []
     for level in sorted({row["ib_refr_a"] for row in inputs.refractory}):
+        chosen = [row for row in inputs.refractory if row["ib_refr_a"] == level]
+        amplifier = {row["ib_amp_a"] for row in chosen}
+        if len(amplifier) != 1:
+            raise DatasheetError(f"refractory.csv has more than one ib_amp at ib_refr {level:g} A")
         cells = []
         for corner in inputs.corners:
-            chosen = [row[column] for row in inputs.refractory if row["corner"] == corner and row["ib_refr_a"] == level]
-            if not chosen:
+            found = [row[column] for row in chosen if row["corner"] == corner]
+            if not found:
                 raise DatasheetError(f"refractory.csv has no {column} at {corner} and ib_refr {level:g} A")
-            cells.append(f"{chosen[0]:.{digits}g}")
+            cells.append(f"{found[0]:.{digits}g}")
         default = " (default)" if math.isclose(level, curves.DEFAULT_REFRACTORY_CURRENT) else ""
-        rows.append([f"{1e9 * level:g}{default}", *cells])
-    return table_lines(["ib_refr (nA)", *inputs.corners], rows)
+        rows.append([f"{1e9 * level:g}{default}", f"{1e9 * amplifier.pop():g}", *cells])
+    return table_lines(["ib_refr (nA)", "ib_amp (nA)", *inputs.corners], rows)
 
 
 def refractory(inputs):
@@ -326,19 +331,32 @@ def refractory(inputs):
     if not default:
         raise DatasheetError(f"refractory.csv has no row at the default ib_refr of {1e9 * curves.DEFAULT_REFRACTORY_CURRENT:g} nA")
     low, high = span(default, "refractory_us")
+    capture_low, capture_high = span(default, "capture_us")
     lines = ["## Refractory period and event rate", ""]
     lines += paragraph(
-        "The refractory period runs from an event's rising edge until the reset switch is open again (rst below 0.3 V),",
-        "and ib_refr alone sets it. It comes from `make curves`: the refractory bench at 1 nA, a ramp fast enough to",
-        "keep the pixel firing, on the extracted core with the schematic reset block. The largest event rate is one",
-        "over the shortest time between two events of the same run.",
+        "ib_refr sets two times. The refractory period runs from an event's rising edge until the reset switch is open",
+        "again (rst below 0.3 V). The capture time runs from the event until the switch stops conducting: the first",
+        "time after the release starts (rst below 0.9 vdd) at which vdiff leaves va by more than 1 mV. Both come from",
+        "`make curves`: the refractory bench at 1 nA, a ramp fast enough to keep the pixel firing, on the extracted",
+        "core with the schematic reset block. Beside each ib_refr the tables give the amplifier's bias ib_amp of its",
+        "runs; the largest ib_refr takes a larger ib_amp, so that the amplifier settles within the short hold. The",
+        "largest event rate is one over the shortest time between two events of the same run.",
     )
-    lines += paragraph("Refractory period in us:") + pivot(inputs, "refractory_us", 3)
+    lines += paragraph("Refractory period in us, from each event to rst below 0.3 V:")
+    lines += pivot(inputs, "refractory_us", 3)
+    lines += paragraph("Capture time in us, from each event until the switch stops conducting:")
+    lines += pivot(inputs, "capture_us", 3)
     lines += ["![refractory](refractory.png)", ""]
     lines += paragraph("Largest event rate in events/s:") + pivot(inputs, "max_rate_per_s", 3)
     lines += paragraph(
         f"At the default of {1e9 * curves.DEFAULT_REFRACTORY_CURRENT:g} nA, which every locked row uses, the refractory",
-        f"period is {low:.0f} to {high:.0f} us over the corners.",
+        f"period is {low:.0f} to {high:.0f} us and the capture time {capture_low:.0f} to {capture_high:.0f} us over",
+        "the corners.",
+    )
+    lines += paragraph(
+        "The emulator card gives the capture time, not the refractory period, as the emulators' refractory period.",
+        "The pixel takes its new reference level when the switch stops conducting, part way down the slow release;",
+        "an emulator such as v2e takes it when its dead time ends.",
     )
     lines += paragraph(
         f"The mode's own rows in the sign-off run of {CONFIG} judge the ends of the table. The rows are the project's",
@@ -360,7 +378,8 @@ def emulator_card(inputs):
     lines += paragraph(
         "`python -m ibazo.card --corner NAME` prints the pixel's figures as flags of the v2e and ESIM emulators, with",
         "the source of each value. Below are the v2e flags at 100 pA from the same sign-off run. Thresholds and sigma",
-        "are in ln units (points / 100) and the refractory period in seconds. ESIM takes the same thresholds as",
+        "are in ln units (points / 100), and the refractory period is the capture time of the threshold rows' ramps at",
+        "1 nA and the default ib_refr, in seconds. ESIM takes the same thresholds as",
         "--contrast_threshold_pos and --contrast_threshold_neg, and the refractory period in ns.",
     )
     rows = []

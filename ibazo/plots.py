@@ -114,18 +114,19 @@ def noise(folder, corner_names, path):
 
 
 def refractory(folder, corner_names, path):
-    rows = curves.load(folder, "refractory.csv", ["ib_refr_a", "refractory_us"], corner_names)
+    rows = curves.load(folder, "refractory.csv", ["ib_refr_a", "refractory_us", "capture_us"], corner_names)
     fig = figure()
     axis = fig.add_subplot()
     for index, corner in enumerate(corner_names):
         chosen = by_corner(rows, corner, "ib_refr_a")
         current = [row["ib_refr_a"] for row in chosen]
         axis.loglog(current, [row["refractory_us"] for row in chosen], "o-", color=f"C{index}", markersize=3, label=corner)
+        axis.loglog(current, [row["capture_us"] for row in chosen], "s--", color=f"C{index}", markersize=3)
     axis.axvline(curves.DEFAULT_REFRACTORY_CURRENT, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("ib_refr (A)")
-    axis.set_ylabel("refractory period (us)")
+    axis.set_ylabel("time from the event (us)")
     axis.yaxis.set_major_formatter(ScalarFormatter())
-    axis.set_title("Event to reopened switch (rst below 0.3 V); dotted: the default ib_refr")
+    axis.set_title("Event to rst below 0.3 V (solid) and to the switch off (dashed)\ndotted: the default ib_refr")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="best")
     save(fig, path)

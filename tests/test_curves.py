@@ -16,28 +16,37 @@ def test_run_folder_names_follow_signoff():
     assert curves.run_folder("ss_1v62_0c", iph=1e-9, ib_refr=5e-10) == "ss_1v62_0c_ib_refr_5e-10_iph_1e-09"
 
 
-def test_plan_runs_each_corner_once_per_kind():
+def test_plan_runs_each_corner_once_per_kind_and_amplifier_bias():
     runs = curves.plan(["tt", "ff_1v62_70c"], 4, "build/curves")
-    names = ["tt_sweep", "tt_refractory", "tt_noise", "ff_1v62_70c_sweep", "ff_1v62_70c_refractory", "ff_1v62_70c_noise"]
-    assert [run["name"] for run in runs] == names
+    kinds = ["sweep", "refractory_ib_amp_2e-09", "refractory_ib_amp_4e-09", "noise"]
+    assert [run["name"] for run in runs] == [f"{corner}_{kind}" for corner in ("tt", "ff_1v62_70c") for kind in kinds]
     refractory = runs[1]["command"]
     assert refractory[:5] == ["signoff", "sim", "signoff/ibazo.toml", "refractory", "--corner"]
     assert "--samples" in refractory and refractory[refractory.index("--samples") + 1] == "0"
     assert refractory[refractory.index("-j") + 1] == "4"
-    table = ",".join(repr(current) for current in curves.REFRACTORY_CURRENTS)
-    assert ["--at", f"ib_refr={table}"] == refractory[refractory.index("--at") : refractory.index("--at") + 2]
-    assert refractory[-2:] == ["--out", "build/curves/runs/tt_refractory"]
+    at = [value for flag, value in zip(refractory, refractory[1:]) if flag == "--at"]
+    assert at == ["ib_amp=2e-09", "ib_refr=2e-11,5e-11,1e-10,2e-10,5e-10,1e-09,2e-09"]
+    assert refractory[-2:] == ["--out", "build/curves/runs/tt_refractory_ib_amp_2e-09"]
+    shortest = runs[2]["command"]
+    assert [value for flag, value in zip(shortest, shortest[1:]) if flag == "--at"] == ["ib_amp=4e-09", "ib_refr=4e-09"]
+    assert (runs[1]["ib_amp"], runs[2]["ib_amp"]) == (2e-9, 4e-9)
 
 
 def test_refractory_table_holds_the_default_and_the_rows_ends():
     limits = tomllib.load(open(ROOT / "signoff" / "ibazo.toml", "rb"))
     rows = {row["name"]: row for row in limits["spec"]}
-    table = curves.REFRACTORY_CURRENTS
+    table = [setting.ib_refr for setting in curves.REFRACTORY_SETTINGS]
     assert table == sorted(table) and curves.DEFAULT_REFRACTORY_CURRENT in table
     assert rows["refractory_short"]["at"]["ib_refr"] == table[-1]
     assert rows["refractory_long"]["at"]["ib_refr"] == table[0]
     for name in ("function_short_refractory", "threshold_on_short", "threshold_off_short"):
         assert rows[name]["at"]["ib_refr"] == table[-1]
+
+
+def test_only_the_largest_ib_refr_takes_a_larger_ib_amp():
+    *others, largest = curves.REFRACTORY_SETTINGS
+    assert {setting.ib_amp for setting in others} == {curves.DEFAULT_AMPLIFIER_CURRENT} == {2e-9}
+    assert largest == (4e-9, 4e-9)
 
 
 def test_shortest_interval_of_a_known_record():
@@ -119,8 +128,13 @@ def test_a_step_latency_missing_without_a_miss_is_a_failure(tmp_path):
 
 
 def test_load_reads_numbers():
-    rows = curves.load(str(CURVES), "refractory.csv", ["ib_refr_a", "refractory_us"], CORNERS)
-    assert rows[3]["ib_refr_a"] == 2e-10 and rows[3]["refractory_us"] == 300.0
+    rows = curves.load(str(CURVES), "refractory.csv", ["ib_refr_a", "ib_amp_a", "refractory_us", "capture_us"], CORNERS)
+    assert (rows[3]["ib_refr_a"], rows[3]["ib_amp_a"], rows[3]["refractory_us"], rows[3]["capture_us"]) == (2e-10, 2e-9, 300.0, 240.0)
+
+
+def test_datasheet_case_has_the_columns_of_refractory_csv():
+    header = (CURVES / "refractory.csv").read_text().splitlines()[0]
+    assert header.split(",") == list(curves.REFRACTORY_COLUMNS)
 
 
 def test_load_fails_on_a_missing_corner(tmp_path):
@@ -133,3 +147,77 @@ def test_load_fails_on_a_missing_corner(tmp_path):
 def test_load_fails_on_a_missing_file(tmp_path):
     with pytest.raises(curves.CurvesError, match="no curve at .*noise.csv"):
         curves.load(str(tmp_path), "noise.csv", ["frequency_hz"], CORNERS)
+
+
+def refractory_runs(tmp_path, monkeypatch, figures):
+    """Refractory runs of both ib_amp groups at tt, whose extractor gives figures(ib_refr) for each folder."""
+    runs = [run for run in curves.plan(["tt"], 1, str(tmp_path)) if run["kind"] == "refractory"]
+    settings = {}
+    for setting in curves.REFRACTORY_SETTINGS:
+        run = next(run for run in runs if run["ib_amp"] == setting.ib_amp)
+        folder = curves.bench_folder(run, "refractory", ib_amp=setting.ib_amp, ib_refr=setting.ib_refr)
+        settings[str(Path(folder) / "refractory.raw")] = setting.ib_refr
+    monkeypatch.setattr(curves.extract, "load", lambda path, mode: settings[str(path)])
+    monkeypatch.setattr(curves.extract, "figures", lambda mode, current: (figures(current), []))
+    monkeypatch.setattr(curves, "shortest_interval", lambda current: 1e-4 * 2e-10 / current)
+    return runs
+
+
+def known_figures(current):
+    refractory = 300.0 * 2e-10 / current
+    capture = 0.8 * refractory
+    return [
+        ("refractory_retriggered", 0),
+        ("refractory_us", refractory),
+        ("refractory_min_us", refractory - 1),
+        ("refractory_max_us", refractory + 1),
+        ("refractory_events", 6),
+        ("capture_us", capture),
+        ("capture_min_us", capture - 1),
+        ("capture_max_us", capture + 1),
+        ("residue_mv", -0.8),
+    ]
+
+
+def test_refractory_rows_hold_both_times_and_ib_amp(tmp_path, monkeypatch):
+    failures = []
+    rows = curves.refractory_periods(refractory_runs(tmp_path, monkeypatch, known_figures), failures)
+    assert failures == []
+    assert [float(row["ib_refr_a"]) for row in rows] == [setting.ib_refr for setting in curves.REFRACTORY_SETTINGS]
+    default = rows[3]
+    assert (default["ib_refr_a"], default["ib_amp_a"]) == ("2e-10", "2e-09")
+    assert default["refractory_us"] == pytest.approx(300.0) and default["capture_us"] == pytest.approx(240.0)
+    assert default["max_rate_per_s"] == pytest.approx(1e4)
+    assert (rows[-1]["ib_amp_a"], rows[-1]["capture_us"]) == ("4e-09", pytest.approx(12.0))
+    assert rows[-1]["run"].endswith("tt_refractory_ib_amp_4e-09/spec/refractory/tt_ib_amp_4e-09_ib_refr_4e-09")
+
+
+def test_refractory_csv_has_both_times_and_ib_amp(tmp_path, monkeypatch):
+    failures = []
+    rows = curves.refractory_periods(refractory_runs(tmp_path, monkeypatch, known_figures), failures)
+    curves.write_csv(tmp_path / "refractory.csv", rows, curves.REFRACTORY_COLUMNS)
+    loaded = curves.load(str(tmp_path), "refractory.csv", ["ib_refr_a", "ib_amp_a", "refractory_us", "capture_us"], ["tt"])
+    assert (loaded[3]["refractory_us"], loaded[3]["capture_us"], loaded[3]["ib_amp_a"]) == (300.0, 240.0, 2e-9)
+
+
+def test_refractory_run_without_capture_time_fails(tmp_path, monkeypatch):
+    def figures(current):
+        return [(name, value) for name, value in known_figures(current) if not name.startswith("capture")]
+
+    failures = []
+    rows = curves.refractory_periods(refractory_runs(tmp_path, monkeypatch, figures), failures)
+    assert len(failures) == len(curves.REFRACTORY_SETTINGS)
+    assert failures[0].endswith("printed no capture_us, capture_min_us, capture_max_us")
+    assert rows[0]["capture_us"] == "" and rows[0]["refractory_us"] == ""
+
+
+def test_capture_time_that_does_not_fall_fails(tmp_path, monkeypatch):
+    def figures(current):
+        found = dict(known_figures(current))
+        if current == 4e-9:
+            found["capture_us"] = 30.0
+        return list(found.items())
+
+    failures = []
+    curves.refractory_periods(refractory_runs(tmp_path, monkeypatch, figures), failures)
+    assert failures == ["tt: capture_us does not fall with every step of ib_refr"]

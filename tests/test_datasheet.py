@@ -42,7 +42,15 @@ def test_known_values_give_the_table_lines(case):
     assert "| tt | 0.95 | 0.90 | 0.85 | 0.80 | 4.00 |" in lines
     assert "| fs_1v62_0c | 10 pA | 13.60 | 13.30 | 0.30 | 14.60 | 14.30 | 0.30 |" in lines
     assert "| ff_1v62_70c | 0.005 | 0 |" in lines
-    assert "| 0.2 (default) | 300 | 310 | 320 | 330 | 340 |" in lines
+    refractory = lines.index("Refractory period in us, from each event to rst below 0.3 V:")
+    capture = lines.index("Capture time in us, from each event until the switch stops conducting:")
+    assert refractory < lines.index("| 0.2 (default) | 2 | 300 | 310 | 320 | 330 | 340 |") < capture
+    assert refractory < lines.index("| 4 | 4 | 15 | 25 | 35 | 45 | 55 |") < capture
+    assert capture < lines.index("| 0.2 (default) | 2 | 240 | 248 | 256 | 264 | 272 |")
+    assert capture < lines.index("| 4 | 4 | 12 | 20 | 28 | 36 | 44 |")
+    text = " ".join(lines)
+    assert "the refractory period is 300 to 340 us and the capture time 240 to 272 us over the corners." in text
+    assert "The emulator card gives the capture time, not the refractory period," in text
     assert "| ON, 10 pA | +0.20 | +0.20 | +0.20 | +0.20 | +0.20 |" in lines
     # the card's refractory period is capture_us (272 us), not refractory_us (340 us)
     assert "| tt | 0.130 | 0.140 | 0.0090 | 9000 | 0.020 | 0.010 | 0.000272 |" in lines
@@ -130,6 +138,27 @@ def test_error_is_one_line(case, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("datasheet: error: no file at ")
     assert not out.exists()
+
+
+def test_more_than_one_ib_amp_at_one_ib_refr_fails(case):
+    folder, out = case
+    refractory = folder / "curves" / "refractory.csv"
+    lines = refractory.read_text().splitlines(True)
+    assert lines[4].startswith("tt,2e-10,2e-09,")
+    lines[4] = lines[4].replace("tt,2e-10,2e-09,", "tt,2e-10,4e-09,")
+    refractory.write_text("".join(lines))
+    fails(folder, out, "refractory.csv has more than one ib_amp at ib_refr 2e-10 A")
+
+
+def test_missing_capture_time_fails(case):
+    folder, out = case
+    refractory = folder / "curves" / "refractory.csv"
+    lines = refractory.read_text().splitlines(True)
+    fields = lines[2].split(",")
+    fields[7] = ""
+    lines[2] = ",".join(fields)
+    refractory.write_text("".join(lines))
+    fails(folder, out, "refractory.csv line 3: no capture_us at tt")
 
 
 def test_case_is_the_generators_output(tmp_path):

@@ -11,7 +11,8 @@ ROOT = HERE.parent.parent
 WRITER = "tests/cases/make_datasheet_case.py"
 CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
 CURRENTS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]
-REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9]
+# ib_refr with the ib_amp that it takes
+REFRACTORY_SETTINGS = [(2e-11, 2e-9), (5e-11, 2e-9), (1e-10, 2e-9), (2e-10, 2e-9), (5e-10, 2e-9), (1e-9, 2e-9), (2e-9, 2e-9), (4e-9, 4e-9)]
 MODEL_CURRENTS = ("10pA", "100pA", "1nA")
 
 
@@ -59,15 +60,15 @@ def pixel_values():
         for state in (0, 1):
             values.append(("startup", f"{corner} iph=1e-10 reset_init={state}", 0.0, "events"))
         values += [
-            ("refractory_short", f"{corner} ib_refr=2e-09", 20.0 + step, "us"),
+            ("refractory_short", f"{corner} ib_refr=4e-09", 20.0 + step, "us"),
             ("refractory_long", f"{corner} ib_refr=2e-11", 3000.0 + 10 * step, "us"),
-            ("threshold_on_short", f"{corner} ib_refr=2e-09 iph=1e-11", 13.2 + step, "points"),
-            ("threshold_on_short", f"{corner} ib_refr=2e-09 iph=1e-09", 12.1 + step, "points"),
-            ("threshold_off_short", f"{corner} ib_refr=2e-09 iph=1e-11", 13.7 + step, "points"),
-            ("threshold_off_short", f"{corner} ib_refr=2e-09 iph=1e-09", 13.0 + step, "points"),
+            ("threshold_on_short", f"{corner} ib_refr=4e-09 iph=1e-11", 13.2 + step, "points"),
+            ("threshold_on_short", f"{corner} ib_refr=4e-09 iph=1e-09", 12.1 + step, "points"),
+            ("threshold_off_short", f"{corner} ib_refr=4e-09 iph=1e-11", 13.7 + step, "points"),
+            ("threshold_off_short", f"{corner} ib_refr=4e-09 iph=1e-09", 13.0 + step, "points"),
         ]
         for current in ("1e-11", "1e-10", "1e-09"):
-            values.append(("function_short_refractory", f"{corner} ib_refr=2e-09 iph={current}", 0.0, "events"))
+            values.append(("function_short_refractory", f"{corner} ib_refr=4e-09 iph={current}", 0.0, "events"))
     values.append(("static_power", "tt iph=1e-10", 141.5, "nW"))
     return values
 
@@ -171,11 +172,13 @@ def curves(folder):
             on = 12.5 if corner == "tt" and current == 1e-12 else 13.0 + step
             thresholds.append([corner, repr(current), on, 14.0 + step, 3, 3, -0.8, "runs/x"])
             latency.append([corner, repr(current), latencies[current], latencies[current], 40.0, 40.0, 0, "runs/x"])
-        for current in REFRACTORY_CURRENTS:
+        for current, amplifier in REFRACTORY_SETTINGS:
             period = round(300.0 * 2e-10 / current + 10 * index, 3)
+            capture = round(240.0 * 2e-10 / current + 8 * index, 3)
             interval = period + 2.0
             rate = 1.0 / (1e-6 * interval)
-            refractory.append([corner, repr(current), period, period, period, 5, -0.8, interval, f"{rate:.6g}", "runs/x"])
+            times = [period, period, period, 5, capture, capture, capture]
+            refractory.append([corner, repr(current), repr(amplifier), *times, -0.8, interval, f"{rate:.6g}", "runs/x"])
         for frequency, density in ((1.0, 1e-10), (1e3, 1e-12), (1e6, 1e-16)):
             noise.append([corner, frequency, density, "runs/x"])
     write_csv(folder / "thresholds.csv", ["corner", "iph_a", "threshold_on", "threshold_off", "events_on", "events_off", "residue_mv", "run"], thresholds)
@@ -187,8 +190,8 @@ def curves(folder):
     write_csv(
         folder / "refractory.csv",
         [
-            "corner", "ib_refr_a", "refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events", "residue_mv",
-            "interval_min_us", "max_rate_per_s", "run",
+            "corner", "ib_refr_a", "ib_amp_a", "refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events",
+            "capture_us", "capture_min_us", "capture_max_us", "residue_mv", "interval_min_us", "max_rate_per_s", "run",
         ],
         refractory,
     )
@@ -198,7 +201,10 @@ def curves(folder):
         ["time_us", "contrast_points", "vdiff_v", "vref_v", "rst_v", "on_v", "run"],
         [[-10, 0, 0.9, 0.9, 0, 0, "runs/x"], [0, 69.3, 0.85, 0.9, 0, 0, "runs/x"], [20, 69.3, 0.9, 0.9, 1.8, 1.8, "runs/x"]],
     )
-    (folder / "record.md").write_text("# make curves\n\nWritten by `make curves` (ibazo/curves.py) at commit abc1234. Every run is synthetic.\n")
+    (folder / "record.md").write_text(
+        f"# make curves\n\nSynthetic, written by {WRITER} in the form of `make curves` (ibazo/curves.py) at commit abc1234."
+        " No run is real.\n"
+    )
 
 
 def main(folder=HERE / "datasheet"):

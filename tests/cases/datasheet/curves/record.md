@@ -1,3 +1,3 @@
 # make curves
 
-Written by `make curves` (ibazo/curves.py) at commit abc1234. Every run is synthetic.
+Synthetic, written by tests/cases/make_datasheet_case.py in the form of `make curves` (ibazo/curves.py) at commit abc1234. No run is real.
