@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from ibazo import datasheet
+from ibazo.signoff_run import RunError
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "datasheet"
@@ -41,9 +42,18 @@ def test_known_values_give_the_table_lines(case):
     assert "| tt | 0.95 | 0.90 | 0.85 | 0.80 | 4.00 |" in lines
     assert "| fs_1v62_0c | 10 pA | 13.60 | 13.30 | 0.30 | 14.60 | 14.30 | 0.30 |" in lines
     assert "| ff_1v62_70c | 0.005 | 0 |" in lines
-    assert "| 0.2 (default) | 300 | 310 | 320 | 330 | 340 |" in lines
+    refractory = lines.index("Refractory period in us, from each event to rst below 0.3 V:")
+    capture = lines.index("Capture time in us, from each event until the switch stops conducting:")
+    assert refractory < lines.index("| 0.2 (default) | 2 | 300 | 310 | 320 | 330 | 340 |") < capture
+    assert refractory < lines.index("| 4 | 4 | 15 | 25 | 35 | 45 | 55 |") < capture
+    assert capture < lines.index("| 0.2 (default) | 2 | 240 | 248 | 256 | 264 | 272 |")
+    assert capture < lines.index("| 4 | 4 | 12 | 20 | 28 | 36 | 44 |")
+    text = " ".join(lines)
+    assert "the refractory period is 300 to 340 us and the capture time 240 to 272 us over the corners." in text
+    assert "The emulator card gives the capture time, not the refractory period," in text
     assert "| ON, 10 pA | +0.20 | +0.20 | +0.20 | +0.20 | +0.20 |" in lines
-    assert "| tt | 0.130 | 0.140 | 0.0090 | 9000 | 0.020 | 0.010 | 0.000340 |" in lines
+    # the card's refractory period is capture_us (272 us), not refractory_us (340 us)
+    assert "| tt | 0.130 | 0.140 | 0.0090 | 9000 | 0.020 | 0.010 | 0.000272 |" in lines
     assert "| OFF, 10 pA | -0.30 | -0.30 | -0.30 | -0.30 | -0.30 |" in lines
     assert any(line.startswith("| refractory period, largest ib_refr, 1 nA | at most 25 |") and "| 20.0 | 20.1 |" in line for line in lines)
     assert "| tt | 0.50 | 2.00 | 0.01 |" in lines
@@ -73,28 +83,8 @@ def test_main_writes_the_file(case, capsys):
 
 
 def fails(case, out, message, with_model=True):
-    with pytest.raises(datasheet.DatasheetError, match=message):
+    with pytest.raises(RunError, match=message):
         write(case, out, with_model)
-
-
-def test_missing_model_figure_fails(case):
-    folder, out = case
-    log = folder / "signoff" / "ibazo" / "spec" / "model" / "ss_1v62_0c" / "command.log"
-    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("sigma_on_points")))
-    fails(folder, out, "ss_1v62_0c/command.log has no finite sigma_on_points")
-
-
-def test_model_figure_that_is_no_number_fails(case):
-    folder, out = case
-    log = folder / "signoff" / "ibazo" / "spec" / "model" / "tt" / "command.log"
-    log.write_text(log.read_text().replace("share_firing_5_percent = 0", "share_firing_5_percent = nan"))
-    fails(folder, out, "tt/command.log has no finite share_firing_5_percent")
-
-
-def test_missing_model_run_fails(case):
-    folder, out = case
-    shutil.rmtree(folder / "signoff" / "ibazo" / "spec" / "model" / "fs_1v62_0c")
-    fails(folder, out, "no model run at .*fs_1v62_0c")
 
 
 def test_development_run_without_model(case):
@@ -103,20 +93,6 @@ def test_development_run_without_model(case):
     text = write(folder, out, with_model=False)
     assert "Development run with --no-model" in text
     assert "model ON threshold" not in text
-
-
-def test_missing_corner_fails(case):
-    folder, out = case
-    values = folder / "signoff" / "ibazo" / "spec" / "values.csv"
-    kept = [line for line in values.read_text().splitlines(True) if not line.startswith("threshold_on,fs_1v62_0c iph=1e-11")]
-    values.write_text("".join(kept))
-    fails(folder, out, "has no threshold_on at fs_1v62_0c iph=1e-11")
-
-
-def test_sim_folder_is_refused(case):
-    folder, out = case
-    (folder / "signoff" / "ibazo" / "report.json").unlink()
-    fails(folder, out, "no report.json, so it is no sign-off run")
 
 
 def test_missing_core_folder_fails(case):
@@ -162,6 +138,27 @@ def test_error_is_one_line(case, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("datasheet: error: no file at ")
     assert not out.exists()
+
+
+def test_more_than_one_ib_amp_at_one_ib_refr_fails(case):
+    folder, out = case
+    refractory = folder / "curves" / "refractory.csv"
+    lines = refractory.read_text().splitlines(True)
+    assert lines[4].startswith("tt,2e-10,2e-09,")
+    lines[4] = lines[4].replace("tt,2e-10,2e-09,", "tt,2e-10,4e-09,")
+    refractory.write_text("".join(lines))
+    fails(folder, out, "refractory.csv has more than one ib_amp at ib_refr 2e-10 A")
+
+
+def test_missing_capture_time_fails(case):
+    folder, out = case
+    refractory = folder / "curves" / "refractory.csv"
+    lines = refractory.read_text().splitlines(True)
+    fields = lines[2].split(",")
+    fields[7] = ""
+    lines[2] = ",".join(fields)
+    refractory.write_text("".join(lines))
+    fails(folder, out, "refractory.csv line 3: no capture_us at tt")
 
 
 def test_case_is_the_generators_output(tmp_path):

@@ -8,9 +8,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+WRITER = "tests/cases/make_datasheet_case.py"
 CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
 CURRENTS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]
-REFRACTORY_CURRENTS = [2e-11, 5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9]
+# ib_refr with the ib_amp that it takes
+REFRACTORY_SETTINGS = [(2e-11, 2e-9), (5e-11, 2e-9), (1e-10, 2e-9), (2e-10, 2e-9), (5e-10, 2e-9), (1e-9, 2e-9), (2e-9, 2e-9), (4e-9, 4e-9)]
 MODEL_CURRENTS = ("10pA", "100pA", "1nA")
 
 
@@ -58,15 +60,15 @@ def pixel_values():
         for state in (0, 1):
             values.append(("startup", f"{corner} iph=1e-10 reset_init={state}", 0.0, "events"))
         values += [
-            ("refractory_short", f"{corner} ib_refr=2e-09", 20.0 + step, "us"),
+            ("refractory_short", f"{corner} ib_refr=4e-09", 20.0 + step, "us"),
             ("refractory_long", f"{corner} ib_refr=2e-11", 3000.0 + 10 * step, "us"),
-            ("threshold_on_short", f"{corner} ib_refr=2e-09 iph=1e-11", 13.2 + step, "points"),
-            ("threshold_on_short", f"{corner} ib_refr=2e-09 iph=1e-09", 12.1 + step, "points"),
-            ("threshold_off_short", f"{corner} ib_refr=2e-09 iph=1e-11", 13.7 + step, "points"),
-            ("threshold_off_short", f"{corner} ib_refr=2e-09 iph=1e-09", 13.0 + step, "points"),
+            ("threshold_on_short", f"{corner} ib_refr=4e-09 iph=1e-11", 13.2 + step, "points"),
+            ("threshold_on_short", f"{corner} ib_refr=4e-09 iph=1e-09", 12.1 + step, "points"),
+            ("threshold_off_short", f"{corner} ib_refr=4e-09 iph=1e-11", 13.7 + step, "points"),
+            ("threshold_off_short", f"{corner} ib_refr=4e-09 iph=1e-09", 13.0 + step, "points"),
         ]
         for current in ("1e-11", "1e-10", "1e-09"):
-            values.append(("function_short_refractory", f"{corner} ib_refr=2e-09 iph={current}", 0.0, "events"))
+            values.append(("function_short_refractory", f"{corner} ib_refr=4e-09 iph={current}", 0.0, "events"))
     values.append(("static_power", "tt iph=1e-10", 141.5, "nW"))
     return values
 
@@ -130,23 +132,26 @@ def model_log(index):
             figures[f"transistor_{polarity}_{current}_points"] = base + step
             figures[f"model_{polarity}_{current}_points"] = base + step + 0.3
             figures[f"difference_{polarity}_{current}_points"] = 0.3
-    lines = ["model bench, synthetic, written by tests/cases/make_datasheet_case.py"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines = [f"model bench, synthetic, written by {WRITER}"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
     return "\n".join(lines) + "\n"
 
 
-def idle_log(drift, distance, polarity):
+def idle_log(writer, drift, distance, polarity):
     threshold, name = ("von", "ON") if polarity > 0 else ("voff", "OFF")
     return (
+        f"idle post script, synthetic, written by {writer}\n"
         f"vdiff drifts towards {threshold}, so its leak events are {name} events\n"
         f"events = 0\nvdiff_drift_mv_per_s = {drift:.4g}\nleak_distance_mv = {distance:.4g}\n"
         f"leak_rate_per_s = {abs(drift) / distance:.4g}\nleak_polarity = {polarity}\n"
     )
 
 
-def ramps_log(period, retriggered):
+def ramps_log(writer, capture, period, retriggered):
     return (
+        f"ramps post script, synthetic, written by {writer}\n"
         "threshold_on = 12.93\nthreshold_off = 13.26\nevents_on = 3\nevents_off = 3\n"
         f"refractory_retriggered = {retriggered}\nrefractory_us = {period:.4g}\nrefractory_events = 6\n"
+        f"capture_us = {capture:.4g}\n"
     )
 
 
@@ -167,11 +172,13 @@ def curves(folder):
             on = 12.5 if corner == "tt" and current == 1e-12 else 13.0 + step
             thresholds.append([corner, repr(current), on, 14.0 + step, 3, 3, -0.8, "runs/x"])
             latency.append([corner, repr(current), latencies[current], latencies[current], 40.0, 40.0, 0, "runs/x"])
-        for current in REFRACTORY_CURRENTS:
+        for current, amplifier in REFRACTORY_SETTINGS:
             period = round(300.0 * 2e-10 / current + 10 * index, 3)
+            capture = round(240.0 * 2e-10 / current + 8 * index, 3)
             interval = period + 2.0
             rate = 1.0 / (1e-6 * interval)
-            refractory.append([corner, repr(current), period, period, period, 5, -0.8, interval, f"{rate:.6g}", "runs/x"])
+            times = [period, period, period, 5, capture, capture, capture]
+            refractory.append([corner, repr(current), repr(amplifier), *times, -0.8, interval, f"{rate:.6g}", "runs/x"])
         for frequency, density in ((1.0, 1e-10), (1e3, 1e-12), (1e6, 1e-16)):
             noise.append([corner, frequency, density, "runs/x"])
     write_csv(folder / "thresholds.csv", ["corner", "iph_a", "threshold_on", "threshold_off", "events_on", "events_off", "residue_mv", "run"], thresholds)
@@ -183,8 +190,8 @@ def curves(folder):
     write_csv(
         folder / "refractory.csv",
         [
-            "corner", "ib_refr_a", "refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events", "residue_mv",
-            "interval_min_us", "max_rate_per_s", "run",
+            "corner", "ib_refr_a", "ib_amp_a", "refractory_us", "refractory_min_us", "refractory_max_us", "refractory_events",
+            "capture_us", "capture_min_us", "capture_max_us", "residue_mv", "interval_min_us", "max_rate_per_s", "run",
         ],
         refractory,
     )
@@ -194,7 +201,10 @@ def curves(folder):
         ["time_us", "contrast_points", "vdiff_v", "vref_v", "rst_v", "on_v", "run"],
         [[-10, 0, 0.9, 0.9, 0, 0, "runs/x"], [0, 69.3, 0.85, 0.9, 0, 0, "runs/x"], [20, 69.3, 0.9, 0.9, 1.8, 1.8, "runs/x"]],
     )
-    (folder / "record.md").write_text("# make curves\n\nWritten by `make curves` (ibazo/curves.py) at commit abc1234. Every run is synthetic.\n")
+    (folder / "record.md").write_text(
+        f"# make curves\n\nSynthetic, written by {WRITER} in the form of `make curves` (ibazo/curves.py) at commit abc1234."
+        " No run is real.\n"
+    )
 
 
 def main(folder=HERE / "datasheet"):
@@ -206,14 +216,14 @@ def main(folder=HERE / "datasheet"):
     write_table(pixel / "spec" / "table.md", rows, values)
     write_report(pixel / "report.json", "ibazo", sorted({row for row, _, _, _ in values}), {})
     (pixel / "netlists").mkdir(parents=True, exist_ok=True)
-    (pixel / "netlists" / "core.spice").write_text("* extracted core, synthetic\n")
+    (pixel / "netlists" / "core.spice").write_text(f"* extracted core, synthetic, written by {WRITER}\n")
     for index, corner in enumerate(CORNERS):
         log = pixel / "spec" / "model" / corner / "command.log"
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(model_log(index))
         for path, text in (
-            (pixel / "spec" / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(1.0 + index, 50.0, -1)),
-            (pixel / "spec" / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(340.0 + 10 * index, 0)),
+            (pixel / "spec" / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(WRITER, 1.0 + index, 50.0, -1)),
+            (pixel / "spec" / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(WRITER, 272.0 + 8 * index, 340.0 + 10 * index, 0)),
         ):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
@@ -229,7 +239,7 @@ def main(folder=HERE / "datasheet"):
 
     curves(folder / "curves")
     (folder / "README.md").write_text(
-        "# synthetic, written by tests/cases/make_datasheet_case.py\n\n## Bias and references\n\n"
+        f"# synthetic, written by {WRITER}\n\n## Bias and references\n\n"
         "| Port | Bench value | Master and ratio |\n|---|---|---|\n"
         "| ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |\n"
         "| ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |\n"
