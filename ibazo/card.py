@@ -25,7 +25,6 @@ from ibazo.signoff_run import (
 
 POINTS = 100.0
 LEAK_CURRENT = 1e-11
-REFRACTORY_CURRENT = 1e-9
 
 # significant digits: a 30-sample sigma is known to about 13%
 THRESHOLD_DIGITS = 3
@@ -145,10 +144,9 @@ class Card:
         self.add(("--leak_rate_hz",), f"{source} towards {towards} ({self.where(path)})", EXTRACTED)
 
     def refractory(self):
-        folder = curves.run_folder(self.corner, iph=REFRACTORY_CURRENT)
-        path = os.path.join(self.folder, "spec", "ramps", folder, "post.log")
+        path = os.path.join(self.folder, "spec", "refractory", curves.run_folder(self.corner), "post.log")
         names = ["capture_us", "refractory_us", "refractory_retriggered"]
-        capture, period, retriggered = log_figures(path, names, "ramps run log")
+        capture, period, retriggered = log_figures(path, names, "refractory run log")
         if retriggered:
             raise CardError(f"{path}: {retriggered:g} events fired again before the switch reopened")
         # the pixel takes its new reference level when the switch stops conducting, part way down the
@@ -157,8 +155,8 @@ class Card:
         self.flags["--refractory_period"] = significant(seconds, REFRACTORY_DIGITS)
         self.flags["--refractory_period_ns"] = str(round(1e9 * seconds))
         source = f"capture_us = {capture:.4g}, from each event until the switch stops conducting (vdiff leaving va by"
-        source += f" 1 mV), beside refractory_us = {period:.4g} to rst below {extract.REOPENED_VOLTS:g} V; the threshold"
-        source += f" rows' ramps at iph={REFRACTORY_CURRENT!r} and the default ib_refr ({self.where(path)})"
+        source += f" 1 mV), beside refractory_us = {period:.4g} to rst below {extract.REOPENED_VOLTS:g} V; the refractory"
+        source += f" bench at the default ib_refr, row capture_default ({self.where(path)})"
         self.add(("--refractory_period", "--refractory_period_ns"), source, EXTRACTED)
 
     def build(self):

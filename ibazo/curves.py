@@ -33,7 +33,7 @@ REFRACTORY_SETTINGS = (
     RefractorySetting(2e-10, 2e-9),
     RefractorySetting(5e-10, 2e-9),
     RefractorySetting(1e-9, 2e-9),
-    RefractorySetting(2e-9, 2e-9),
+    RefractorySetting(2e-9, 4e-9),
     RefractorySetting(4e-9, 4e-9),
 )
 DEFAULT_REFRACTORY_CURRENT = 2e-10

@@ -51,7 +51,7 @@ def test_known_case_at_100pA(run, capsys):
     refractory = rows["--refractory_period, --refractory_period_ns"]
     assert "| 0.000276, 276000 | capture_us = 276.4, from each event until the switch stops conducting" in refractory
     assert "beside refractory_us = 345.7 to rst below 0.3 V" in refractory
-    assert "spec/ramps/tt_iph_1e-09/post.log" in refractory
+    assert "spec/refractory/tt/post.log" in refractory
 
 
 def test_other_current_and_corner(run, capsys):
@@ -119,18 +119,18 @@ def test_idle_run_without_leak_rate_fails(run, capsys):
 def test_every_missing_figure_is_named_in_one_line(run, capsys):
     log = run / "spec" / "model" / "tt" / "command.log"
     log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("cutoff_100pA_hz")))
-    (run / "spec" / "ramps" / "tt_iph_1e-09" / "post.log").unlink()
-    fails(run, capsys, "command.log has no finite cutoff_100pA_hz; no ramps run log at ")
+    (run / "spec" / "refractory" / "tt" / "post.log").unlink()
+    fails(run, capsys, "command.log has no finite cutoff_100pA_hz; no refractory run log at ")
 
 
-def test_ramps_run_without_capture_time_fails(run, capsys):
-    log = run / "spec" / "ramps" / "tt_iph_1e-09" / "post.log"
+def test_refractory_run_without_capture_time_fails(run, capsys):
+    log = run / "spec" / "refractory" / "tt" / "post.log"
     log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("capture_us")))
     fails(run, capsys, "post.log has no finite capture_us")
 
 
 def test_retriggered_refractory_run_fails(run, capsys):
-    log = run / "spec" / "ramps" / "tt_iph_1e-09" / "post.log"
+    log = run / "spec" / "refractory" / "tt" / "post.log"
     log.write_text(log.read_text().replace("refractory_retriggered = 0", "refractory_retriggered = 2"))
     fails(run, capsys, "2 events fired again before the switch reopened")
 

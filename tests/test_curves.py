@@ -25,10 +25,10 @@ def test_plan_runs_each_corner_once_per_kind_and_amplifier_bias():
     assert "--samples" in refractory and refractory[refractory.index("--samples") + 1] == "0"
     assert refractory[refractory.index("-j") + 1] == "4"
     at = [value for flag, value in zip(refractory, refractory[1:]) if flag == "--at"]
-    assert at == ["ib_amp=2e-09", "ib_refr=2e-11,5e-11,1e-10,2e-10,5e-10,1e-09,2e-09"]
+    assert at == ["ib_amp=2e-09", "ib_refr=2e-11,5e-11,1e-10,2e-10,5e-10,1e-09"]
     assert refractory[-2:] == ["--out", "build/curves/runs/tt_refractory_ib_amp_2e-09"]
     shortest = runs[2]["command"]
-    assert [value for flag, value in zip(shortest, shortest[1:]) if flag == "--at"] == ["ib_amp=4e-09", "ib_refr=4e-09"]
+    assert [value for flag, value in zip(shortest, shortest[1:]) if flag == "--at"] == ["ib_amp=4e-09", "ib_refr=2e-09,4e-09"]
     assert (runs[1]["ib_amp"], runs[2]["ib_amp"]) == (2e-9, 4e-9)
 
 
@@ -39,14 +39,15 @@ def test_refractory_table_holds_the_default_and_the_rows_ends():
     assert table == sorted(table) and curves.DEFAULT_REFRACTORY_CURRENT in table
     assert rows["refractory_short"]["at"]["ib_refr"] == table[-1]
     assert rows["refractory_long"]["at"]["ib_refr"] == table[0]
-    for name in ("function_short_refractory", "threshold_on_short", "threshold_off_short"):
-        assert rows[name]["at"]["ib_refr"] == table[-1]
+    largest = curves.REFRACTORY_SETTINGS[-1]
+    for name in ("refractory_short", "function_short_refractory", "threshold_on_short", "threshold_off_short"):
+        assert (rows[name]["at"]["ib_refr"], rows[name]["at"]["ib_amp"]) == largest
 
 
-def test_only_the_largest_ib_refr_takes_a_larger_ib_amp():
-    *others, largest = curves.REFRACTORY_SETTINGS
+def test_only_the_two_largest_ib_refr_take_a_larger_ib_amp():
+    *others, second, largest = curves.REFRACTORY_SETTINGS
     assert {setting.ib_amp for setting in others} == {curves.DEFAULT_AMPLIFIER_CURRENT} == {2e-9}
-    assert largest == (4e-9, 4e-9)
+    assert (second, largest) == ((2e-9, 4e-9), (4e-9, 4e-9))
 
 
 def test_shortest_interval_of_a_known_record():

@@ -3,14 +3,14 @@ python3 tests/cases/make_card_case.py. The files there are its output."""
 
 from pathlib import Path
 
-from make_datasheet_case import idle_log, ramps_log, write_report, write_values
+from make_datasheet_case import idle_log, refractory_log, write_report, write_values
 
 HERE = Path(__file__).resolve().parent
 WRITER = "tests/cases/make_card_case.py"
 CURRENTS = ("10pA", "100pA", "1nA")
 
 # figures per corner: ON and OFF thresholds at 10 pA, 100 pA and 1 nA, sigma ON and OFF, cutoffs,
-# noise event rate, idle drift and leak, capture time and refractory period at 1 nA
+# noise event rate, idle drift and leak, capture time and refractory period at the default ib_refr
 CORNERS = {
     "tt": {
         "on": (13.1, 14.2, 12.9),
@@ -56,7 +56,7 @@ def main(folder=HERE / "card"):
         for path, text in (
             (spec / "model" / corner / "command.log", model_log(figures)),
             (spec / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(WRITER, *figures["idle"])),
-            (spec / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(WRITER, *figures["refractory"])),
+            (spec / "refractory" / corner / "post.log", refractory_log(WRITER, *figures["refractory"])),
         ):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)

@@ -12,7 +12,7 @@ WRITER = "tests/cases/make_datasheet_case.py"
 CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c", "fs_1v62_0c", "ff_1v62_70c"]
 CURRENTS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]
 # ib_refr with the ib_amp that it takes
-REFRACTORY_SETTINGS = [(2e-11, 2e-9), (5e-11, 2e-9), (1e-10, 2e-9), (2e-10, 2e-9), (5e-10, 2e-9), (1e-9, 2e-9), (2e-9, 2e-9), (4e-9, 4e-9)]
+REFRACTORY_SETTINGS = [(2e-11, 2e-9), (5e-11, 2e-9), (1e-10, 2e-9), (2e-10, 2e-9), (5e-10, 2e-9), (1e-9, 2e-9), (2e-9, 4e-9), (4e-9, 4e-9)]
 MODEL_CURRENTS = ("10pA", "100pA", "1nA")
 
 
@@ -146,10 +146,9 @@ def idle_log(writer, drift, distance, polarity):
     )
 
 
-def ramps_log(writer, capture, period, retriggered):
+def refractory_log(writer, capture, period, retriggered):
     return (
-        f"ramps post script, synthetic, written by {writer}\n"
-        "threshold_on = 12.93\nthreshold_off = 13.26\nevents_on = 3\nevents_off = 3\n"
+        f"refractory post script, synthetic, written by {writer}\n"
         f"refractory_retriggered = {retriggered}\nrefractory_us = {period:.4g}\nrefractory_events = 6\n"
         f"capture_us = {capture:.4g}\n"
     )
@@ -223,7 +222,7 @@ def main(folder=HERE / "datasheet"):
         log.write_text(model_log(index))
         for path, text in (
             (pixel / "spec" / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(WRITER, 1.0 + index, 50.0, -1)),
-            (pixel / "spec" / "ramps" / f"{corner}_iph_1e-09" / "post.log", ramps_log(WRITER, 272.0 + 8 * index, 340.0 + 10 * index, 0)),
+            (pixel / "spec" / "refractory" / corner / "post.log", refractory_log(WRITER, 272.0 + 8 * index, 340.0 + 10 * index, 0)),
         ):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
