@@ -313,3 +313,58 @@ their last column names the bench or check that is to cover them.
        18% gate density and a target of 80 x 80 um.
      - Planned: DRC and LVS of a 2 x 2 array of drawn tiles, with the area printed, and the array bench's lines
        from the pitch reached. Not built yet.
+
+Review of the refractory mode
+-----------------------------
+
+The refractory mode and the emulator card were rerun outside the project: the whole CI in a fresh clone, seeded
+random walks of ln photocurrent at the default and the shortest setting at every corner, the step set under mismatch
+at fs_1v62_0c and 100 pA at both settings, a 100-sample ramps run at fs_1v62_0c, and an ideal DVS model fed the
+card's own figures on the walks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The card's refractory period ran to rst below 0.3 V, but the pixel takes its new reset level when the switch
+       stops conducting, part way down the slow release (about 80% of that time). An ideal DVS model fed the
+       card's figures fired about 6% fewer events than the transistors, and its matched events came a median of
+       about 130 us late.
+     - moderate
+     - The refractory bench also prints capture_us, the time from each event until vdiff leaves va, and the card
+       takes it for --refractory_period and --refractory_period_ns. The rows refractory_short and refractory_long
+       keep their definition.
+     - tests/test_extract.py (capture time on a known record), tests/test_card.py (the card takes capture_us and
+       not refractory_us); the project's row capture_default at every corner; ``make curves`` for the table.
+   * - 33
+     - ib_amp was doubled to 4 nA at every setting for the shortest one, so the default paid 39 nW (180.3 against
+       141.5 nW at tt).
+     - moderate
+     - ib_amp is a setting of the mode: 2 nA at the default and up to ib_refr 1 nA, 4 nA at 2 and 4 nA. The mode
+       rows name it.
+     - static_power at tt; the mode rows (refractory_short, function_short_refractory, threshold_on_short,
+       threshold_off_short) at ib_amp 4 nA.
+   * - 34
+     - The prime's ON event fires part way up its edge. Where its reset ends before the edge and the photoreceptor
+       have settled, the rest of the edge stays on the pixel: the first judged ON threshold read up to 2 points low
+       in 12 to 14 of 100 samples at fs_1v62_0c, and at the shortest setting one of 60 step-set samples started
+       11 points towards ON and gave 3 wrong responses.
+     - serious
+     - benches/prime.spice draws ib_refr down to 5 pA from shortly before each prime edge until the edge and
+       the photoreceptor have settled, so that the prime's reset is held; ib_refr then ends it within one period
+       of the setting under test.
+     - A 100-sample ramps run at fs_1v62_0c with the first and later ON thresholds side by side, and a 60-sample
+       step-set run at the shortest setting at fs_1v62_0c, outside CI (design notes, section Pixel and benches);
+       function_short_refractory at every corner.
+   * - 35
+     - ibazo/card.py took the datasheet's readers of the sign-off run and ibazo/datasheet.py took the card, so
+       neither could change without the other.
+     - minor
+     - ibazo/signoff_run.py reads a sign-off run folder, and the card and the datasheet import it.
+     - tests/test_imports.py fails on any import cycle in the package.

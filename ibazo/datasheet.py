@@ -335,12 +335,13 @@ def refractory(inputs):
     lines = ["## Refractory period and event rate", ""]
     lines += paragraph(
         "ib_refr sets two times. The refractory period runs from an event's rising edge until the reset switch is open",
-        "again (rst below 0.3 V). The capture time runs from the event until the switch stops conducting: the first",
-        "time after the release starts (rst below 0.9 vdd) at which vdiff leaves va by more than 1 mV. Both come from",
-        "`make curves`: the refractory bench at 1 nA, a ramp fast enough to keep the pixel firing, on the extracted",
-        "core with the schematic reset block. Beside each ib_refr the tables give the amplifier's bias ib_amp of its",
-        "runs; the largest ib_refr takes a larger ib_amp, so that the amplifier settles within the short hold. The",
-        "largest event rate is one over the shortest time between two events of the same run.",
+        "again (rst below 0.3 V). The capture time runs from the event until the switch stops conducting, when vdiff",
+        "leaves va: the line through vdiff's 1 mV and 2 mV departures from va after the release starts (rst below",
+        "0.9 vdd) is taken back to va. Both come from `make curves`: the refractory bench at 1 nA, a ramp fast enough",
+        "to keep the pixel firing, on the extracted core with the schematic reset block. Beside each ib_refr the tables",
+        "give the amplifier's bias ib_amp of its runs; the settings of 2 nA and more take a larger ib_amp, so that the",
+        "amplifier settles within the short hold. The largest event rate is one over the shortest time between two",
+        "events of the same run.",
     )
     lines += paragraph("Refractory period in us, from each event to rst below 0.3 V:")
     lines += pivot(inputs, "refractory_us", 3)

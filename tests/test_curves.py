@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ibazo import curves, extract
+from ibazo import blocks, curves, extract
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -42,6 +42,12 @@ def test_refractory_table_holds_the_default_and_the_rows_ends():
     largest = curves.REFRACTORY_SETTINGS[-1]
     for name in ("refractory_short", "function_short_refractory", "threshold_on_short", "threshold_off_short"):
         assert (rows[name]["at"]["ib_refr"], rows[name]["at"]["ib_amp"]) == largest
+
+
+def test_defaults_are_the_bench_values():
+    values = blocks.deck_params("benches/biases.spice", ROOT, names=("ib_amp", "ib_refr"))
+    assert values["ib_amp"] == pytest.approx(curves.DEFAULT_AMPLIFIER_CURRENT, rel=1e-9)
+    assert values["ib_refr"] == pytest.approx(curves.DEFAULT_REFRACTORY_CURRENT, rel=1e-9)
 
 
 def test_only_the_two_largest_ib_refr_take_a_larger_ib_amp():

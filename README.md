@@ -169,7 +169,7 @@ the model bench's three: 1e-11, 1e-10 (the default) and 1e-9 A.
 | --cutoff_hz | cutoff_*_hz, the 3 dB frequency of the transimpedance from pd to vpr (benches/model/bandwidth.sp) | model bench, .ac at --iph | schematic photoreceptor and follower |
 | --leak_rate_hz | leak_rate_per_s, the drift of vdiff (a straight line over the 20 ms window) over its distance from the comparator threshold it drifts towards | idle row, 10 pA | extracted core |
 | --shot_noise_rate_hz | noise_event_rate_per_s, ON and OFF | model bench, .noise at 100 pA | model |
-| --refractory_period (s), --refractory_period_ns | capture_us, from each event until the reset switch stops conducting (vdiff leaves va by more than 1 mV), beside refractory_us (to rst below 0.3 V) | threshold rows' ramps at 1 nA, ib_refr 0.2 nA | extracted core |
+| --refractory_period (s), --refractory_period_ns | capture_us, from each event until the reset switch stops conducting (vdiff leaving va, taken back along its 1 and 2 mV departures), beside refractory_us (to rst below 0.3 V) | refractory bench at 1 nA and the default ib_refr (row capture_default) | extracted core |
 
 v2e takes one sigma for both polarities, so the card gives the larger. v2e's leak events are ON events; the card
 says which polarity the drift of vdiff leads to. v2e scales its cutoff with intensity and takes --cutoff_hz at full
@@ -271,13 +271,14 @@ build/gds/core.gds is built from layout/core.py by every target that needs it an
 ## Bias and references
 
 Biases enter as bench currents into diode-connected masters, since the array's bias generator lies
-outside the pixel. The references come from bench sources through 100 kOhm each.
+outside the pixel. The references come from bench sources through 100 kOhm each. Every bench takes the
+bias values from one include, benches/biases.spice, and the references from benches/references.spice.
 
 | Port | Bench value | Master and ratio |
 |---|---|---|
 | ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |
 | ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |
-| ib_amp | 4 nA pushed in | nfet master, 1:5 amplifier tail |
+| ib_amp | 2 nA pushed in; 4 nA at ib_refr of 2 nA and more | nfet master, 1:5 amplifier tail |
 | ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |
 | ib_refr | 0.2 nA pushed in; 20 pA to 4 nA in the refractory mode | nfet master, 1:1 hold ramp, and half of ib_refr into each of the two release limiters |
 | vref | 0.90 V | amplifier reference and reset level |

@@ -142,6 +142,27 @@ above 100 us there) still rises 3.5 points after the switch opens 21 us later. T
 stays in signoff/pending with this figure. At the crossings ss_1v98_0c and ff_1v98_0c the same case gave 2 wrong
 responses each (`make crossings`).
 
+**Amplifier current paid at every setting.** The doubled tail served only the short settings, while the default
+paid its 39 nW (design review, finding 33). ib_amp is now a setting of the mode, 2 nA at the default, and the
+static power at tt is 141.1 nW (`signoff sim signoff/ibazo.toml power --corner tt`). The 2 nA setting (35 to 42 us)
+was run both ways at tt and fs_1v62_0c (ramps at 10 pA and 1 nA, `--at ib_refr=2e-9`). At tt every mean stayed
+within 0.3 point of the default's with either ib_amp. At fs_1v62_0c, with ib_amp 2 nA, OFF read 15.60 and 15.07
+points against the default's 14.83 and 14.10, 0.77 and 0.97 point above it, and with 4 nA 0.41 and 0.56. ON stayed
+within 0.5 point with either. The settings of 2 and 4 nA therefore take ib_amp 4 nA, and the rest 2 nA. At the
+default the 2x latency at 1 nA is back at 17.5 us at tt (13.8 us with the doubled tail).
+
+**Refractory period against the pixel's dead time.** The card gave the time from an event to rst below 0.3 V, but
+the pixel takes its new reset level when the switch stops conducting, part way down the slow release (design
+review, finding 32). The refractory bench now prints capture_us. vdiff leaves va once the switch has stopped
+conducting, and the line through its 1 mV and 2 mV departures after the release starts is taken back to where
+vdiff sat on va. A plain 1 mV crossing depends on the ramp: on the ramps bench at tt and the default it read
+355 us at 1 nA and 439 us at 10 pA, longer than the 415 us to rst below 0.3 V, because a slow ramp needs up to
+100 us to move vdiff by 1 mV. Taken back to va it reads 330 us at 1 nA on the ramps bench and 319.5 us on the
+refractory bench's fast ramp. On the refractory bench at tt the capture comes at 77% of the refractory period at
+the default (319.5 of 415 us), 73% at 4 nA (15.4 of 21.1 us) and 79% at 20 pA (3216 of 4073 us). The card takes
+capture_us from the refractory bench at the default setting (row capture_default), since the slow ramps at 10 pA
+read the photoreceptor's own settling and the short setting's on a slow ramp the amplifier's.
+
 ## Pixel and benches
 
 **Latches flipped by the simulator.** Even with separate latches, a latch with no input active flipped within
