@@ -98,9 +98,12 @@ def test_missing_idle_log_fails(run, capsys):
     fails(run, capsys, "no idle run log at ")
 
 
+def drop(log, name):
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith(name)))
+
+
 def test_missing_cutoff_fails(run, capsys):
-    log = run / "spec" / "model" / "tt" / "command.log"
-    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("cutoff_100pA_hz")))
+    drop(run / "spec" / "model" / "tt" / "command.log", "cutoff_100pA_hz")
     fails(run, capsys, "command.log has no finite cutoff_100pA_hz")
 
 
@@ -117,15 +120,13 @@ def test_idle_run_without_leak_rate_fails(run, capsys):
 
 
 def test_every_missing_figure_is_named_in_one_line(run, capsys):
-    log = run / "spec" / "model" / "tt" / "command.log"
-    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("cutoff_100pA_hz")))
+    drop(run / "spec" / "model" / "tt" / "command.log", "cutoff_100pA_hz")
     (run / "spec" / "refractory" / "tt" / "post.log").unlink()
     fails(run, capsys, "command.log has no finite cutoff_100pA_hz; no refractory run log at ")
 
 
 def test_refractory_run_without_capture_time_fails(run, capsys):
-    log = run / "spec" / "refractory" / "tt" / "post.log"
-    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("capture_us")))
+    drop(run / "spec" / "refractory" / "tt" / "post.log", "capture_us")
     fails(run, capsys, "post.log has no finite capture_us")
 
 

@@ -119,14 +119,17 @@ def test_missing_plot_fails(case):
     fails(folder, out, "no plot at .*noise.png")
 
 
+def blank(path, line, column):
+    lines = path.read_text().splitlines(True)
+    fields = lines[line].split(",")
+    fields[column] = ""
+    lines[line] = ",".join(fields)
+    path.write_text("".join(lines))
+
+
 def test_failed_curve_run_fails(case):
     folder, out = case
-    latency = folder / "curves" / "latency.csv"
-    lines = latency.read_text().splitlines(True)
-    fields = lines[3].split(",")
-    fields[2] = ""
-    lines[3] = ",".join(fields)
-    latency.write_text("".join(lines))
+    blank(folder / "curves" / "latency.csv", 3, 2)
     fails(folder, out, "latency.csv line 4: no latency_on_2x_us")
 
 
@@ -152,12 +155,7 @@ def test_more_than_one_ib_amp_at_one_ib_refr_fails(case):
 
 def test_missing_capture_time_fails(case):
     folder, out = case
-    refractory = folder / "curves" / "refractory.csv"
-    lines = refractory.read_text().splitlines(True)
-    fields = lines[2].split(",")
-    fields[7] = ""
-    lines[2] = ",".join(fields)
-    refractory.write_text("".join(lines))
+    blank(folder / "curves" / "refractory.csv", 2, 7)
     fails(folder, out, "refractory.csv line 3: no capture_us at tt")
 
 
