@@ -2,13 +2,15 @@
 * The slow pole scales with iph, and so do the settling times and the prime's edges.
 .param tau_slow = {40f * 0.026 / (0.75 * iph)}
 .param t_settle = {2m + 10 * tau_slow}
-.param prime_edge = {0.2m + 20 * tau_slow}
+.param prime_edge = {0.1m + 5 * tau_slow}
 .param prime_depth = -0.3
 
-* Each prime event fires part way up its edge. Its reset is held at prime_refr until the edge and the
+* Each prime event fires on its edge. Its reset is held at prime_refr until the edge and the
 * photoreceptor have settled, and ib_refr then ends it within one refractory period of the setting under
 * test, so that the pixel starts the judged part at its reset level at every setting.
-.param prime_refr = 5p
+* prime_refr is the refractory table's smallest setting. At 5 pA the release bias no longer held rst_b
+* against the logic's leakage at ff_1v98_70c, and the switch conducted between events.
+.param prime_refr = 20p
 .param prime_settle = {0.1m + 10 * tau_slow}
 .param held_early = 0.2m
 .param t_rest = {prime_settle + 1.5 * refractory_estimate + 1m}

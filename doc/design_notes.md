@@ -184,6 +184,35 @@ photoreceptor's slow pole at 10 pA (about 140 us), so the reset of the prime's O
 against 13.26 for the others). The prime's edges now last 0.2 ms plus 20 slow time constants, and the ON events
 read 12.88 to 13.17 points in the same run.
 
+**Prime released before the photoreceptor settled.** The slower edges were not enough (design review, finding 34).
+The prime's ON event still fires part way up its edge, and where its reset ended before the edge and the
+photoreceptor had settled, the rest of the edge stayed on the pixel. At fs_1v62_0c and the default setting the
+first judged ON threshold read up to 2 points low in 12 to 14 of 100 samples, and at the shortest setting one of
+60 step-set samples started 11 points towards ON and gave 3 wrong responses. benches/prime.spice now draws ib_refr
+down to 20 pA, the refractory table's smallest setting, from 0.2 ms before each prime edge until 0.1 ms plus ten
+slow time constants after it, so that each prime event's reset is held until the photoreceptor has settled, and
+the setting under test then ends it within one refractory period. The rest after each edge grew by 1.5 refractory
+periods, and the edges, which no longer need to be slow, last 0.1 ms plus five slow time constants.
+
+The first version drew ib_refr down to 5 pA. At ff_1v98_70c and 10 pA the ramps then read an ON threshold of
+40.6 points: with 2.5 pA in the release limiters, rst_b was no longer held high against the logic's leakage,
+the switch conducted while the pixel was idle, and vdiff was pulled back to va on the prime's ON edge without an
+event (make check, threshold_on and model_error_on at ff_1v98_70c). At 20 pA the same run reads 12.23 points, and
+the hold still outlasts the edge and the photoreceptor's settling at 10 pA, since the switch conducts for 2.7 ms
+or more after an event at that setting (capture time at fs_1v62_0c, the shortest).
+
+Two mismatch runs outside CI, on the extracted core at fs_1v62_0c and 100 pA, show the prime at work:
+
+- The ramps at the default setting, 100 samples (`signoff sim signoff/ibazo.toml ramps --corner fs_1v62_0c --at
+  iph=1e-10 --at ib_refr=2e-10 --at ib_amp=2e-9 --samples 100 -j 3`, seeds 1 to 100). The ON threshold sigma is
+  1.02 points for each sample's first ON event, 0.98 for the mean of its later ON events and 1.01 for all of them,
+  and 1.01 for OFF. The first ON event reads 0.34 points above the later ones (sigma 0.16, from -0.03 to +0.76),
+  so no sample reads low. The later events are counted from resets that end on the moving ramp and the first from
+  one that ends at rest, so the photoreceptor's lag behind the ramp counts in the first alone.
+- The step set at the shortest setting (ib_refr 4 nA, ib_amp 4 nA), 60 samples (`signoff sim signoff/ibazo.toml
+  steps --corner fs_1v62_0c --at iph=1e-10 --at ib_refr=4e-9 --at ib_amp=4e-9 --samples 60 -j 2`): no wrong
+  response in any sample.
+
 **Sigma compared across netlists.** The first drawn core read 1.1 to 1.4 points of threshold sigma against 0.8
 to 0.9 on the schematic, with the same seeds. The kit draws one offset per transistor in netlist order, and the
 extraction has 115 transistors in Magic's order against 63 in the schematic, so one seed gives unrelated samples on
