@@ -299,10 +299,10 @@ their last column names the bench or check that is to cover them.
        U_T ln(boost) low and needs 29 us to settle back.
      - moderate
      - The hold scales with ib_refr and the release takes half of it, so that at the table's top (4 nA) the
-       release runs at about 5 us/V and the period is 17 to 21 us. The amplifier's tail is doubled (ib_amp 4 nA),
-       so that it settles from the switch's closing within the short hold. At 10 pA and ss_1v62_0c the
-       photoreceptor still moves after 21 us and one return step is missed, so function_short_refractory stays
-       open (design notes, section Refractory period).
+       release runs at about 5 us/V and the period is 17 to 21 us. At the settings of 2 and 4 nA the amplifier's
+       tail is doubled (ib_amp 4 nA, finding 33), so that it settles from the switch's closing within the short
+       hold. One return step at 10 pA and ss_1v62_0c was missed while the prime left the pixel away from its reset
+       level; with the prime of finding 34 function_short_refractory is met at every corner.
      - refractory bench (refractory_short, refractory_long); ramps and steps at the largest ib_refr at every
        corner (threshold_on_short, threshold_off_short, function_short_refractory), printing the residue;
        ``make curves`` for the whole table.

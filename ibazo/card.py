@@ -154,8 +154,8 @@ class Card:
         seconds = float(significant(1e-6 * capture, REFRACTORY_DIGITS))
         self.flags["--refractory_period"] = significant(seconds, REFRACTORY_DIGITS)
         self.flags["--refractory_period_ns"] = str(round(1e9 * seconds))
-        source = f"capture_us = {capture:.4g}, from each event until the switch stops conducting (vdiff leaving va by"
-        source += f" 1 mV), beside refractory_us = {period:.4g} to rst below {extract.REOPENED_VOLTS:g} V; the refractory"
+        source = f"capture_us = {capture:.4g}, from each event until the switch stops conducting (vdiff leaving va,"
+        source += f" taken back from its 1 and 2 mV departures), beside refractory_us = {period:.4g} to rst below {extract.REOPENED_VOLTS:g} V; the refractory"
         source += f" bench at the default ib_refr, row capture_default ({self.where(path)})"
         self.add(("--refractory_period", "--refractory_period_ns"), source, EXTRACTED)
 

@@ -60,6 +60,7 @@ RESULTS = [
 MODE_RESULTS = [
     ("refractory_short", "refractory period, largest ib_refr, 1 nA", EXTRACTED, None, 1),
     ("refractory_long", "refractory period, smallest ib_refr, 1 nA", EXTRACTED, None, 0),
+    ("capture_default", "capture time, default ib_refr, 1 nA", EXTRACTED, None, 0),
     ("function_short_refractory", "wrong responses to the step set, largest ib_refr", EXTRACTED, None, 0),
     ("threshold_on_short", "ON threshold, 10 pA, largest ib_refr", EXTRACTED, "iph=1e-11", 1),
     ("threshold_on_short", "ON threshold, 1 nA, largest ib_refr", EXTRACTED, "iph=1e-09", 1),
@@ -360,8 +361,8 @@ def refractory(inputs):
         "an emulator such as v2e takes it when its dead time ends.",
     )
     lines += paragraph(
-        f"The mode's own rows in the sign-off run of {CONFIG} judge the ends of the table. The rows are the project's",
-        "and lie beyond the specification, whose rows all run at the default.",
+        f"The mode's own rows in the sign-off run of {CONFIG} judge the ends of the table and the capture time at the",
+        "default. The rows are the project's and lie beyond the specification, whose rows all run at the default.",
     )
     lines += result_rows(inputs, MODE_RESULTS)
     rows = []

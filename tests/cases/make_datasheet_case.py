@@ -62,6 +62,7 @@ def pixel_values():
         values += [
             ("refractory_short", f"{corner} ib_refr=4e-09", 20.0 + step, "us"),
             ("refractory_long", f"{corner} ib_refr=2e-11", 3000.0 + 10 * step, "us"),
+            ("capture_default", corner, 272.0 + 8 * step, "us"),
             ("threshold_on_short", f"{corner} ib_refr=4e-09 iph=1e-11", 13.2 + step, "points"),
             ("threshold_on_short", f"{corner} ib_refr=4e-09 iph=1e-09", 12.1 + step, "points"),
             ("threshold_off_short", f"{corner} ib_refr=4e-09 iph=1e-11", 13.7 + step, "points"),

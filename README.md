@@ -29,7 +29,7 @@ drawn by `layout/core.py`.
 
 ## Results
 
-The figures below come from the last `make check`, that is `signoff run signoff/ibazo.toml` at the five corners
+The figures below come from `make check` on the design of commit 36265d8, that is `signoff run signoff/ibazo.toml` at the five corners
 of the specification: tt (1.8 V, 27 C), ss_1v62_0c, ff_1v98_70c, fs_1v62_0c (fs, 1.62 V, 0 C, low passives) and
 ff_1v62_70c (ff, 1.62 V, 70 C, low passives). Every pixel row simulates the photoreceptor, follower and reset from
 the schematic and the core from Magic's extraction of build/gds/core.gds. signoff's own table calls these rows "met
@@ -40,67 +40,81 @@ the model with the transistors. The sigma rows run 30 fixed-seed samples at each
 names them.
 
 That run ends SIGNOFF OPEN, with every locked row that is built met at the default setting and all three planted
-faults of the pixel caught. Open, in `signoff/pending`, which signoff prints on every run: the four rows of the
-shared bias generator and the array (not built yet) and the project's own function_short_refractory, missed by one
-step response (section Refractory period).
+faults of the pixel caught. Open, in `signoff/pending`, which signoff prints on every run, are only the four rows
+of the shared bias generator and the array, which are not built yet.
 
 | Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|---|
-| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.92 | 1.03 | 0.83 | 1.04 | 0.84 |
-| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.89 | 0.93 | 0.78 | 0.94 | 0.74 |
-| threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.2 / 12.9 | 14.4 / 13.9 | 12.2 / 11.5 | 14.8 / 14.3 | 12.4 / 11.7 |
-| threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.4 / 13.0 | 15.1 / 14.0 | 12.2 / 11.3 | 14.7 / 13.9 | 12.4 / 11.6 |
-| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 13.8 | 13.9 | 14.0 | 12.9 | 13.7 |
-| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 13.7 | 13.9 | 13.8 | 12.6 | 13.5 |
+| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.92 | 1.02 | 0.83 | 1.01 | 0.82 |
+| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.88 | 0.94 | 0.78 | 0.93 | 0.74 |
+| threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.3 / 12.9 | 14.6 / 14.0 | 12.2 / 11.5 | 14.9 / 14.3 | 12.4 / 11.7 |
+| threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.6 / 13.2 | 15.2 / 14.2 | 12.4 / 11.5 | 14.8 / 14.1 | 12.6 / 11.8 |
+| latency_on_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.7 | 17.7 | 16.5 | 17.4 |
+| latency_off_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.8 | 17.5 | 16.3 | 17.3 |
 | idle_events, 10 pA for 20 ms | 0 events | 0 | 0 | 0 | 0 | 0 |
 | noise_vpr, 100 pA, estimate from .noise and kT/C | at most 1.0 mV | 0.55 | 0.49 | 0.63 | 0.55 | 0.63 |
-| static_power, 100 pA | at most 220 nW, at tt | 180.3 | | | | |
+| static_power, 100 pA | at most 220 nW, at tt | 141.1 | | | | |
 | function_tt and function, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 0 | 0 | 0 | 0 |
 | photoreceptor_stability, worst of 10 pA to 1 nA | at most 20% | 2.2 | 1.5 | 3.0 | 3.2 | 3.0 |
 | amplifier_stability | at most 10% | 0 | 0 | 0.001 | 0 | 0 |
 | startup, latch forced set and cleared | 0 wrong | 0 | 0 | 0 | 0 | 0 |
-| model_error_on, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.14 | 0.16 | 0.14 | 0.36 | 0.11 |
-| model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.17 | 0.67 | 0.16 | 0.69 | 0.06 |
+| model_error_on, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.25 | 0.27 | 0.09 | 0.40 | 0.18 |
+| model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.14 | 0.61 | 0.19 | 0.61 | 0.13 |
 
 A 30-sample sigma is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same
 seed gives other samples on the schematic and on the extraction.
 
 ## Refractory period
 
-ib_refr alone sets the refractory period, the time from an event's rising edge until the switch is open again (rst
-below 0.3 V). The hold ramp discharges at ib_refr and the two release limiters run at half of it, so the period
-scales as 1/ib_refr, and the default of 0.2 nA, which every locked row uses, gives 344 to 420 us over the corners.
-`make curves` runs the refractory bench (1 nA, a ramp that keeps the pixel firing) over the table below at the five
-corners, on the extracted core:
+ib_refr sets the refractory period, the time from an event's rising edge until the switch is open again (rst below
+0.3 V). The hold ramp discharges at ib_refr and the two release limiters run at half of it, so the period scales as
+1/ib_refr, and the default of 0.2 nA, which every locked row uses, gives 344 to 420 us over the corners. The pixel
+takes its new reset level earlier, when the switch stops conducting part way down the slow release: the capture
+time runs from the event until vdiff leaves va (the line through its 1 mV and 2 mV departures after the release
+starts, taken back to va). It is the refractory period that an emulator such as v2e wants, and the emulator card
+gives it.
 
-Refractory period in us, from each event to rst below 0.3 V:
+The amplifier's bias is part of the setting. At ib_refr of 2 nA and more the auto-zero must settle within a hold of
+about 30 us or less, and the amplifier takes ib_amp 4 nA (a 20 nA tail); every other setting, the default included,
+takes 2 nA. `make curves` runs the refractory bench (1 nA, a ramp that keeps the pixel firing) over the table below
+at the five corners, on the extracted core (record at commit 36265d8):
 
-| ib_refr | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c | Highest event rate (1/s) |
-|---|---|---|---|---|---|---|
-| 20 pA | 4073 | 4081 | 5574 | 3371 | 4415 | 134 to 204 |
-| 50 pA | 1644 | 1652 | 1793 | 1364 | 1459 | 426 to 504 |
-| 100 pA | 827 | 831 | 855 | 688 | 699 | 885 to 992 |
-| 200 pA (default) | 415 | 417 | 420 | 346 | 344 | 1740 to 1960 |
-| 500 pA | 167 | 167 | 167 | 139 | 137 | 4140 to 4690 |
-| 1 nA | 83.6 | 84.0 | 83.5 | 69.6 | 68.2 | 7750 to 8710 |
-| 2 nA | 41.9 | 42.2 | 41.8 | 34.9 | 34.1 | 14000 to 15500 |
-| 4 nA | 21.1 | 21.2 | 20.9 | 17.5 | 17.0 | 24200 to 27400 |
+Refractory period and capture time in us, each from the event to rst below 0.3 V and to the switch's last
+conduction:
 
-The project's own rows in signoff/ibazo.toml hold the mode at the table's ends, from the same `make check`. Each is
-a mode beyond the specification.
+| ib_refr | ib_amp | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c | Highest event rate (1/s) |
+|---|---|---|---|---|---|---|---|
+| 20 pA | 2 nA | 4073 / 3216 | 4081 / 3171 | 5574 / 5528 | 3371 / 2567 | 4415 / 4666 | 130 to 200 |
+| 50 pA | 2 nA | 1644 / 1284 | 1652 / 1268 | 1793 / 1559 | 1364 / 1028 | 1459 / 1334 | 430 to 500 |
+| 100 pA | 2 nA | 827 / 641 | 831 / 633 | 855 / 711 | 688 / 515 | 699 / 609 | 880 to 980 |
+| 200 pA (default) | 2 nA | 415 / 319 | 417 / 315 | 420 / 340 | 346 / 259 | 344 / 290 | 1720 to 1930 |
+| 500 pA | 2 nA | 167 / 127 | 167 / 125 | 167 / 132 | 139 / 103 | 137 / 113 | 4030 to 4530 |
+| 1 nA | 2 nA | 83.6 / 62.6 | 84.0 / 61.7 | 83.5 / 64.5 | 69.6 / 50.9 | 68.2 / 55.5 | 7410 to 8260 |
+| 2 nA | 4 nA | 41.9 / 31.0 | 42.2 / 30.4 | 41.8 / 32.3 | 34.9 / 25.1 | 34.1 / 27.3 | 14000 to 15500 |
+| 4 nA | 4 nA | 21.1 / 15.4 | 21.2 / 15.0 | 20.9 / 15.7 | 17.5 / 12.5 | 17.0 / 13.5 | 24200 to 27400 |
+
+The capture time is 71 to 80% of the refractory period at tt, ss_1v62_0c and fs_1v62_0c. At the hot ff corners it
+grows towards the low settings, to 87 and 92% at 50 pA and to 99 and 106% at 20 pA (ff_1v98_70c and ff_1v62_70c):
+there the release limiters carry 10 pA, rst_b rises slowly against the logic's leakage, and the pfet of the switch
+conducts until rst has fallen below 0.3 V or later.
+
+The project's own rows in signoff/ibazo.toml hold the mode at the table's ends and the capture time at the default,
+from the same `make check` as the results above. Each is a mode beyond the specification.
 
 | Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|---|
-| refractory_short, 4 nA | at most 25 us | 21.1 | 21.2 | 21.0 | 17.5 | 17.0 |
-| refractory_long, 20 pA | at least 2000 us | 4073 | 4081 | 5574 | 3371 | 4415 |
-| threshold_on_short, 4 nA, 10 pA / 1 nA | 10 to 25 points | 13.8 / 13.6 | 15.3 / 15.0 | 12.6 / 12.2 | 15.5 / 14.8 | 12.7 / 12.1 |
-| threshold_off_short, 4 nA, 10 pA / 1 nA | 10 to 25 points | 13.6 / 13.2 | 14.8 / 14.2 | 12.5 / 11.7 | 15.4 / 14.5 | 13.1 / 12.3 |
-| function_short_refractory, 4 nA, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 1 (10 pA) | 0 | 0 | 0 |
+| refractory_short, ib_refr 4 nA, ib_amp 4 nA | at most 25 us | 21.1 | 21.2 | 21.0 | 17.5 | 17.0 |
+| refractory_long, ib_refr 20 pA | at least 2000 us | 4073 | 4081 | 5574 | 3371 | 4415 |
+| capture_default, ib_refr 0.2 nA | at least 60 us | 320 | 315 | 340 | 259 | 290 |
+| threshold_on_short, 10 pA / 1 nA | 10 to 25 points | 14.0 / 13.6 | 15.5 / 15.0 | 12.6 / 11.9 | 15.1 / 14.6 | 12.7 / 12.0 |
+| threshold_off_short, 10 pA / 1 nA | 10 to 25 points | 13.6 / 13.1 | 15.0 / 14.5 | 12.5 / 11.7 | 15.1 / 14.5 | 12.9 / 12.3 |
+| function_short_refractory, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 0 | 0 | 0 | 0 |
 
-At the shortest setting the thresholds stay within 1.1 points of the default's. The one miss is the return of a
-20% step at 10 pA and ss_1v62_0c: the photoreceptor, slower than 100 us there, still rises some 3.5 points after
-the switch opens 21 us after the event, so the return falls short of the OFF threshold. Design notes, section
-Refractory period, has the attempts and their figures; the row stays open with this figure.
+capture_default's 60 us is the hold that the auto-zero needs, five times its slowest settling time constant. At the
+shortest setting the thresholds stay within 1.01 points of the default's (ss_1v62_0c, ON at 1 nA, against a target
+of 1 point). Each judged ramp and step starts from a reset that the prime
+(benches/prime.spice) holds at 20 pA until its edge and the photoreceptor have settled, so that the pixel starts at
+its reset level at every setting (design notes, section Pixel and benches).
 
 ## Model
 
@@ -121,9 +135,9 @@ power the injection step's mismatch and the C1/C2 ratio (from the kit's mismatch
 devices). The block decks instantiate the photoreceptor, follower and core in the pixel's order, so sample k draws
 the devices of the pixel's sample k, and `-D model_seed=N` draws the samples as `signoff sim ... --seed N` does.
 `python -m ibazo.budget --corner NAME` prints each term, their covariance over the samples and the total. At tt
-(`signoff sim signoff/ibazo.toml model_blocks --corner tt`), one point is 3.94 mV at vdiff, and the model gives a
-sigma of 0.90 points for ON and 0.88 for OFF, most of it from the comparators (2.5 and 2.8 mV) and the amplifier
-(2.3 mV). A 100-sample sigma is known to about 7%; the design notes (section Model) compare the model with 100-sample
+(`python -m ibazo.budget --corner tt --run FOLDER` on the model bench's folder of the `make check` above), one point
+is 3.93 mV at vdiff, and the model gives a sigma of 0.90 points for ON and 0.88 for OFF, most of it from the
+comparators (2.5 and 2.8 mV) and the amplifier (2.3 mV). A 100-sample sigma is known to about 7%; the design notes (section Model) compare the model with 100-sample
 pixel runs on the same draws and on others. The model also gives the share of an array that misses a 20% step or
 fires on a 5% step, and the rate of noise events from Rice's formula for the threshold crossings of the noise at
 vdiff. The [datasheet](doc/datasheet.md) has these figures at every corner.
@@ -149,8 +163,8 @@ Icarus test or OpenROAD flow, and its faults are planted in the transistors.
 | faults | the planted layout fault (one C1 unit left off the va strap) fails LVS |
 
 The benches' shortest runs at the four crossings of the specification's ranges that are not corners are in
-doc/corners.md, from `make crossings`. Every locked row was met there. function_short_refractory was missed at
-10 pA at the two crossings at 0 C (2 wrong responses each), for the same reason as at ss_1v62_0c.
+doc/corners.md, from `make crossings` on the design of commit 36265d8. Every row was met there, the mode's rows
+included. The 2x latency at 1 nA is longest at sf_1v62_70c, 18.0 us ON and 18.2 us OFF against the stretch of 20.
 
 ## Emulator card
 
@@ -185,24 +199,23 @@ below the estimate as the photocurrent rises.
 
 Missing files or figures, or a photocurrent without a model bench run, end the card with one line on stderr that
 names each of them, and exit status 1; an unknown corner ends it with exit status 2 and the list of known corners.
-From the `make check` above, at tt and 100 pA; that run's ramps bench printed no capture_us yet, so the refractory
-flags below are its refractory_us and are to be rerun:
+From the `make check` above, at tt and 100 pA:
 
     $ python -m ibazo.card --corner tt
-    v2e:  --pos_thres 0.132 --neg_thres 0.133 --sigma_thres 0.0092 --cutoff_hz 9350 --leak_rate_hz 0.020 --shot_noise_rate_hz 8.2e-11 --refractory_period 0.000415
-    ESIM: --contrast_threshold_pos=0.132 --contrast_threshold_neg=0.133 --refractory_period_ns=415000
+    v2e:  --pos_thres 0.132 --neg_thres 0.135 --sigma_thres 0.0092 --cutoff_hz 9350 --leak_rate_hz 0.019 --shot_noise_rate_hz 9.1e-11 --refractory_period 0.000319
+    ESIM: --contrast_threshold_pos=0.132 --contrast_threshold_neg=0.135 --refractory_period_ns=319000
 
     Corner tt, photocurrent 100 pA, sign-off run build/signoff/ibazo (verdict OPEN, signoff 1.6c).
 
     | Flag | Value | Source | Corner | Netlist |
     |---|---|---|---|---|
     | --pos_thres, --contrast_threshold_pos | 0.132 | transistor_on_100pA_points = 13.2 points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
-    | --neg_thres, --contrast_threshold_neg | 0.133 | transistor_off_100pA_points = 13.33 points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
-    | --sigma_thres | 0.0092 | threshold_sigma_on = 0.925 points, the larger of ON and OFF (OFF 0.887), 30 samples at iph=1e-10 (spec/values.csv) | tt | extracted core |
+    | --neg_thres, --contrast_threshold_neg | 0.135 | transistor_off_100pA_points = 13.49 points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
+    | --sigma_thres | 0.0092 | threshold_sigma_on = 0.919 points, the larger of ON and OFF (OFF 0.88), 30 samples at iph=1e-10 (spec/values.csv) | tt | extracted core |
     | --cutoff_hz | 9350 | cutoff_100pA_hz, .ac of the photoreceptor and follower at vpr (spec/model/tt/command.log) | tt | schematic |
-    | --leak_rate_hz | 0.020 | leak_rate_per_s of the idle row at iph=1e-11, 20 ms: vdiff drifts +1.06 mV/s towards voff, OFF events, where v2e's leak events are ON events (spec/idle/tt_iph_1e-11/post.log) | tt | extracted core |
-    | --shot_noise_rate_hz | 8.2e-11 | noise_event_rate_per_s, ON and OFF, from .noise at vpr at 100 pA (spec/model/tt/command.log) | tt | model |
-    | --refractory_period, --refractory_period_ns | 0.000415, 415000 | refractory_us = 415, from each event to rst below 0.3 V, the threshold rows' ramps at iph=1e-09 and the default ib_refr (spec/ramps/tt_iph_1e-09/post.log) | tt | extracted core |
+    | --leak_rate_hz | 0.019 | leak_rate_per_s of the idle row at iph=1e-11, 20 ms: vdiff drifts +1.01 mV/s towards voff, OFF events, where v2e's leak events are ON events (spec/idle/tt_iph_1e-11/post.log) | tt | extracted core |
+    | --shot_noise_rate_hz | 9.1e-11 | noise_event_rate_per_s, ON and OFF, from .noise at vpr at 100 pA (spec/model/tt/command.log) | tt | model |
+    | --refractory_period, --refractory_period_ns | 0.000319, 319000 | capture_us = 319.5, from each event until the switch stops conducting (vdiff leaving va, taken back from its 1 and 2 mV departures), beside refractory_us = 415 to rst below 0.3 V; the refractory bench at the default ib_refr, row capture_default (spec/refractory/tt/post.log) | tt | extracted core |
 
 ## Core layout
 
@@ -245,6 +258,8 @@ scripts and the model bench with build/venv/bin/python.
     make crossings                      # shortest benches at the crossings, outside CI: doc/corners.md
 
 build/gds/core.gds is built from layout/core.py by every target that needs it and is never committed.
+`make curves` refuses a tree whose cells, benches, layout or signoff files differ from its commit, so that every
+curve names a run of committed sources.
 `make check` is what CI runs (`.ci/run`). It needs:
 
 | Tool | Use |
@@ -261,8 +276,8 @@ build/gds/core.gds is built from layout/core.py by every target that needs it an
 |---|---|
 | cells/ | one SPICE file a block; pixel.spice wires the four blocks |
 | layout/ | core.py, the klayout.db script of the drawn core, and picture.py for its PNG |
-| benches/ | ngspice decks, one a bench, and the includes that they share (fixture, photodiode, references, prime, ramp rate, reference step); benches/model holds the model's block decks |
-| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, the model (model.py), its bench (blocks.py) and budget, the curves sweep, plots and datasheet writer, the emulator card and the crossings report |
+| benches/ | ngspice decks, one a bench, and the includes that they share (fixture, bias currents, photodiode, references, prime, ramp rate, reference step); benches/model holds the model's block decks |
+| ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, the model (model.py), its bench (blocks.py) and budget, the curves sweep, the reader of a sign-off run folder (signoff_run.py), plots and datasheet writer, the emulator card and the crossings report |
 | tests/ | tests of the extractor, model, budget, curves and datasheet; tests/cases holds synthetic inputs and the scripts that write them; tests/faults holds the planted faults |
 | signoff/ | the pixel and core configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of `make crossings`, outside signoff/ so that CI does not run it |

@@ -6,12 +6,12 @@ with the core's layout key set, so the core is the extracted one where the row s
 
 | Crossing | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| ss_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 13.74 | points | ss_1v98_0c iph=1e-11 | met on the schematic |
-| ss_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 13.6 | points | ss_1v98_0c iph=1e-09 | met on the schematic |
-| ss_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 14.12 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
-| ss_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 14.08 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
-| ss_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 14.12 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
-| ss_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 14.08 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 13.83 | points | ss_1v98_0c iph=1e-09 | met on the schematic |
+| ss_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 13.71 | points | ss_1v98_0c iph=1e-09 | met on the schematic |
+| ss_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 17.91 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
+| ss_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 17.88 | us | ss_1v98_0c iph=1e-09 | met on the schematic |
+| ss_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 17.91 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 17.88 | us | ss_1v98_0c iph=1e-09 | met on the schematic (stretch) |
 | ss_1v98_0c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | ss_1v98_0c iph=1e-11 | met on the schematic |
 | ss_1v98_0c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.4878 | mV | ss_1v98_0c iph=1e-10 | met on the schematic |
 | ss_1v98_0c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | ss_1v98_0c iph=1e-11 | met on the schematic |
@@ -19,15 +19,15 @@ with the core's layout key set, so the core is the extracted one where the row s
 | ss_1v98_0c | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 1.4807 | % | ss_1v98_0c iph=1e-09 | met on the schematic |
 | ss_1v98_0c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0 | % | ss_1v98_0c | met on the schematic |
 | ss_1v98_0c | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | ss_1v98_0c iph=1e-10 reset_init=0 | met on the schematic |
-| ss_1v98_0c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 2 | events | ss_1v98_0c ib_refr=4e-09 iph=1e-11 | missed on the schematic |
-| ss_1v98_0c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 15.06 | points | ss_1v98_0c ib_refr=4e-09 iph=1e-11 | met on the schematic |
-| ss_1v98_0c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 13.82 | points | ss_1v98_0c ib_refr=4e-09 iph=1e-09 | met on the schematic |
-| sf_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.38 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 11.84 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 14.25 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 14.34 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
-| sf_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 14.25 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
-| sf_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 14.34 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v98_0c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | ss_1v98_0c ib_amp=4e-09 ib_refr=4e-09 iph=1e-11 | met on the schematic |
+| ss_1v98_0c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 14.89 | points | ss_1v98_0c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| ss_1v98_0c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 13.82 | points | ss_1v98_0c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| sf_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.43 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 12.02 | points | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 18 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 18.24 | us | sf_1v62_70c iph=1e-09 | met on the schematic |
+| sf_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 18 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| sf_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 18.24 | us | sf_1v62_70c iph=1e-09 | met on the schematic (stretch) |
 | sf_1v62_70c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | sf_1v62_70c iph=1e-11 | met on the schematic |
 | sf_1v62_70c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.58903 | mV | sf_1v62_70c iph=1e-10 | met on the schematic |
 | sf_1v62_70c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | sf_1v62_70c iph=1e-11 | met on the schematic |
@@ -35,31 +35,31 @@ with the core's layout key set, so the core is the extracted one where the row s
 | sf_1v62_70c | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 1.9833 | % | sf_1v62_70c iph=1e-09 | met on the schematic |
 | sf_1v62_70c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0 | % | sf_1v62_70c | met on the schematic |
 | sf_1v62_70c | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | sf_1v62_70c iph=1e-10 reset_init=0 | met on the schematic |
-| sf_1v62_70c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | sf_1v62_70c ib_refr=4e-09 iph=1e-11 | met on the schematic |
-| sf_1v62_70c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.37 | points | sf_1v62_70c ib_refr=4e-09 iph=1e-09 | met on the schematic |
-| sf_1v62_70c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.06 | points | sf_1v62_70c ib_refr=4e-09 iph=1e-09 | met on the schematic |
-| ss_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.36 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 11.67 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 13.78 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 13.73 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 13.78 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
-| ss_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 13.73 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| sf_1v62_70c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | sf_1v62_70c ib_amp=4e-09 ib_refr=4e-09 iph=1e-11 | met on the schematic |
+| sf_1v62_70c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.36 | points | sf_1v62_70c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| sf_1v62_70c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.03 | points | sf_1v62_70c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| ss_1v62_70c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 11.39 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 11.86 | points | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 17.5 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 17.59 | us | ss_1v62_70c iph=1e-09 | met on the schematic |
+| ss_1v62_70c | ON latency at 1 nA, stretch | at most 20 | 17.5 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v62_70c | OFF latency at 1 nA, stretch | at most 20 | 17.59 | us | ss_1v62_70c iph=1e-09 | met on the schematic (stretch) |
 | ss_1v62_70c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | ss_1v62_70c iph=1e-11 | met on the schematic |
 | ss_1v62_70c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.63006 | mV | ss_1v62_70c iph=1e-10 | met on the schematic |
 | ss_1v62_70c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | ss_1v62_70c iph=1e-11 | met on the schematic |
 | ss_1v62_70c | wrong responses to the step set, every corner | at most 0 | 0 | events | ss_1v62_70c iph=1e-11 | met on the schematic |
 | ss_1v62_70c | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 3.1785 | % | ss_1v62_70c iph=1e-09 | met on the schematic |
-| ss_1v62_70c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0 | % | ss_1v62_70c | met on the schematic |
+| ss_1v62_70c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0.0010044 | % | ss_1v62_70c | met on the schematic |
 | ss_1v62_70c | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | ss_1v62_70c iph=1e-10 reset_init=0 | met on the schematic |
-| ss_1v62_70c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | ss_1v62_70c ib_refr=4e-09 iph=1e-11 | met on the schematic |
-| ss_1v62_70c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.21 | points | ss_1v62_70c ib_refr=4e-09 iph=1e-09 | met on the schematic |
-| ss_1v62_70c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.27 | points | ss_1v62_70c ib_refr=4e-09 iph=1e-09 | met on the schematic |
-| ff_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 14.1 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 14.16 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 14.01 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 13.9 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
-| ff_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 14.01 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
-| ff_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 13.9 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ss_1v62_70c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | ss_1v62_70c ib_amp=4e-09 ib_refr=4e-09 iph=1e-11 | met on the schematic |
+| ss_1v62_70c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.1 | points | ss_1v62_70c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| ss_1v62_70c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 12.26 | points | ss_1v62_70c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| ff_1v98_0c | ON threshold at 10 pA and 1 nA | at least 10, at most 25 | 14.14 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | OFF threshold magnitude at 10 pA and 1 nA | at least 10, at most 25 | 14.33 | points | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | ON latency for a 2x step up at 1 nA, extracted core | at most 100 | 17.74 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | OFF latency for a 2x step down at 1 nA, extracted core | at most 100 | 17.64 | us | ff_1v98_0c iph=1e-09 | met on the schematic |
+| ff_1v98_0c | ON latency at 1 nA, stretch | at most 20 | 17.74 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
+| ff_1v98_0c | OFF latency at 1 nA, stretch | at most 20 | 17.64 | us | ff_1v98_0c iph=1e-09 | met on the schematic (stretch) |
 | ff_1v98_0c | events in 20 ms of constant 10 pA after settling | at most 0 | 0 | events | ff_1v98_0c iph=1e-11 | met on the schematic |
 | ff_1v98_0c | rms noise at the photoreceptor output, 1 Hz to 1 MHz, at 100 pA, .noise plus reset kT/C (estimate) | at most 1 | 0.4857 | mV | ff_1v98_0c iph=1e-10 | met on the schematic |
 | ff_1v98_0c | wrong responses to the step set (5% none, 20% and 2x right polarity), typical corner | at most 0 | 0 | events | ff_1v98_0c iph=1e-11 | met on the schematic |
@@ -67,6 +67,6 @@ with the core's layout key set, so the core is the extracted one where the row s
 | ff_1v98_0c | photoreceptor overshoot on a small photocurrent step, worst of up and down | at most 20 | 1.3647 | % | ff_1v98_0c iph=1e-09 | met on the schematic |
 | ff_1v98_0c | differencing amplifier overshoot in its reset (unity-gain) loop on a small reference step | at most 10 | 0 | % | ff_1v98_0c | met on the schematic |
 | ff_1v98_0c | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | ff_1v98_0c iph=1e-10 reset_init=0 | met on the schematic |
-| ff_1v98_0c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 2 | events | ff_1v98_0c ib_refr=4e-09 iph=1e-11 | missed on the schematic |
-| ff_1v98_0c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 15.06 | points | ff_1v98_0c ib_refr=4e-09 iph=1e-11 | met on the schematic |
-| ff_1v98_0c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 13.78 | points | ff_1v98_0c ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| ff_1v98_0c | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | ff_1v98_0c ib_amp=4e-09 ib_refr=4e-09 iph=1e-11 | met on the schematic |
+| ff_1v98_0c | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 14.93 | points | ff_1v98_0c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |
+| ff_1v98_0c | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 13.78 | points | ff_1v98_0c ib_amp=4e-09 ib_refr=4e-09 iph=1e-09 | met on the schematic |

@@ -135,12 +135,14 @@ ib_refr the ramps' means are 12.1 to 15.5 points ON and 11.7 to 15.4 OFF over th
 the five corners). At the default setting the 2x latency at 1 nA fell from 16.3 to 17.8 us to 12.6 to 14.0 us and
 the threshold sigma did not move beyond the 30-sample error (`make check`).
 
-**Return step at 10 pA and 0 C.** The one wrong response left is at ss_1v62_0c and 10 pA: the +20% step fires
-early, because the 5% steps before it leave the pixel 5 points towards ON, and the photoreceptor (time constant
-above 100 us there) still rises 3.5 points after the switch opens 21 us later. The return step then moves vdiff
-46.5 mV against the 53 mV window. A 25 us period cannot wait for that photoreceptor, so function_short_refractory
-stays in signoff/pending with this figure. At the crossings ss_1v98_0c and ff_1v98_0c the same case gave 2 wrong
-responses each (`make crossings`).
+**Return step at 10 pA and 0 C.** The one wrong response left was at ss_1v62_0c and 10 pA: the +20% step fired
+early, because the 5% steps before it left the pixel 5 points towards ON, and the photoreceptor (time constant
+above 100 us there) still rose 3.5 points after the switch opened 21 us later. The return step then moved vdiff
+46.5 mV against the 53 mV window. At the crossings ss_1v98_0c and ff_1v98_0c the same case gave 2 wrong responses
+each (`make crossings`). The row stayed in signoff/pending, since a 25 us period seemed unable to wait for that
+photoreceptor. The cause was the prime: the step set started with the pixel away from its reset level. With the
+settled prime (section Pixel and benches) every step response of the case is right at every corner (`signoff sim
+signoff/ibazo.toml steps --corner ss_1v62_0c`, and `make check`), and the row is met.
 
 **Amplifier current paid at every setting.** The doubled tail served only the short settings, while the default
 paid its 39 nW (design review, finding 33). ib_amp is now a setting of the mode, 2 nA at the default, and the
@@ -155,13 +157,14 @@ default the 2x latency at 1 nA is back at 17.5 us at tt (13.8 us with the double
 the pixel takes its new reset level when the switch stops conducting, part way down the slow release (design
 review, finding 32). The refractory bench now prints capture_us. vdiff leaves va once the switch has stopped
 conducting, and the line through its 1 mV and 2 mV departures after the release starts is taken back to where
-vdiff sat on va. A plain 1 mV crossing depends on the ramp: on the ramps bench at tt and the default it read
-355 us at 1 nA and 439 us at 10 pA, longer than the 415 us to rst below 0.3 V, because a slow ramp needs up to
-100 us to move vdiff by 1 mV. Taken back to va it reads 330 us at 1 nA on the ramps bench and 319.5 us on the
-refractory bench's fast ramp. On the refractory bench at tt the capture comes at 77% of the refractory period at
-the default (319.5 of 415 us), 73% at 4 nA (15.4 of 21.1 us) and 79% at 20 pA (3216 of 4073 us). The card takes
-capture_us from the refractory bench at the default setting (row capture_default), since the slow ramps at 10 pA
-read the photoreceptor's own settling and the short setting's on a slow ramp the amplifier's.
+vdiff sat on va. A first version took the plain 1 mV crossing, which depends on the ramp: on the ramps bench at tt
+and the default (with va saved) it read 355 us at 1 nA and 439 us at 10 pA, longer than the 415 us to rst below
+0.3 V, because a slow ramp needs up to 100 us to move vdiff by 1 mV. Taken back to va the same records read 330 us
+at 1 nA, against 319.5 us on the refractory bench's fast ramp. At 10 pA, and at 4 nA on any slow ramp, the line
+still followed the photoreceptor's or the amplifier's own settling, so only the refractory bench prints the figure.
+There, at tt, the capture comes at 77% of the refractory period at the default (319.5 of 415 us), 73% at 4 nA
+(15.4 of 21.1 us) and 79% at 20 pA (3216 of 4073 us). The card takes capture_us from the refractory bench at the
+default setting (row capture_default).
 
 ## Pixel and benches
 
@@ -198,8 +201,8 @@ The first version drew ib_refr down to 5 pA. At ff_1v98_70c and 10 pA the ramps 
 40.6 points: with 2.5 pA in the release limiters, rst_b was no longer held high against the logic's leakage,
 the switch conducted while the pixel was idle, and vdiff was pulled back to va on the prime's ON edge without an
 event (make check, threshold_on and model_error_on at ff_1v98_70c). At 20 pA the same run reads 12.23 points, and
-the hold still outlasts the edge and the photoreceptor's settling at 10 pA, since the switch conducts for 2.7 ms
-or more after an event at that setting (capture time at fs_1v62_0c, the shortest).
+the hold still outlasts the edge and the photoreceptor's settling at 10 pA, since the switch conducts for 2.57 ms
+or more after an event at that setting (capture_us at 20 pA, shortest at fs_1v62_0c, `make curves`).
 
 Two mismatch runs outside CI, on the extracted core at fs_1v62_0c and 100 pA, show the prime at work:
 
@@ -341,6 +344,11 @@ the 7% to which 100 samples know a sigma, but not within the 5% asked for. The p
 signoff/ibazo.toml ramps --corner tt,fs_1v62_0c --at iph=1e-10 --samples 100 -j 4`, each sample's thresholds read
 again from its record with the extractor.
 
+With ib_amp back at 2 nA and the settled prime (section Pixel and benches), seeds 1 to 100 at fs_1v62_0c give the
+pixel 1.01 points ON (1.02 for the first ON event, 0.98 for the later ones) and 1.01 OFF, against the model
+bench's 0.99 and 0.96 in `make check` on the same design (commit 36265d8). ON is within 2% and OFF 4.5% under,
+both within the 5% asked for at this corner. No 100-sample run of this design was made at tt.
+
 ## Below 10 pA
 
 The function and threshold rows stop at 10 pA. `make curves` runs the ramps and steps down to 1 pA, and two
@@ -349,7 +357,11 @@ failures there are left open.
 **A 20% return step is missed at 1 pA.** At ss_1v62_0c (one wrong response) and ff_1v98_70c (two), the +20% step
 fires about 2 ms late, because the slow pole is 1.4 to 2 ms there, and the hold of about 0.3 ms ends while the
 photoreceptor still settles. The reset stores a level short of the final one and the return step is missed, as in
-finding 11 of the design review at 10 pA. A hold that follows the slow pole would cure it.
+finding 11 of the design review at 10 pA. A hold that follows the slow pole would cure it. With ib_amp at 2 nA and
+the settled prime (`make curves` at commit 36265d8) the same miss also comes at tt (one, the +20% step firing
+1.46 ms late) and ff_1v62_70c (two), and fs_1v62_0c has none. The prime holds its reset at 20 pA for 2.6 ms or
+more, shorter than the slow pole's settling at 1 pA, so below about 3 pA the prime's reset can still end before
+the photoreceptor has settled.
 
 **Thresholds rise at 1 pA at the hot ff corners.** They reach 16.0 to 16.8 points at ff_1v98_70c and ff_1v62_70c,
 against about 12.2 at 10 pA. About 0.5 pA flows into pd at ff and 70 C from the devices on pd, besides the bench's

@@ -20,6 +20,7 @@
 | wrong behaviours after power-up with the reset latch starting in either state: events after settling, or no event on a following 2x step | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | refractory mode beyond the specification: event to reopened switch (rst below 0.3 V) at the largest ib_refr | at most 25 | 20.4 | us | tt | 20 | 20.4 | met on the schematic |
 | refractory mode beyond the specification: event to reopened switch at the smallest ib_refr | at least 2000 | 3004 | us | tt | 3000 | 3004 | met on the schematic |
+| refractory mode beyond the specification: event to the switch's last conduction (vdiff leaves va) at the default ib_refr, the reset hold that the auto-zero needs | at least 60 | 275.2 | us | tt | 272 | 275.2 | met on the schematic |
 | refractory mode beyond the specification: ON threshold at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 13.6 | points | tt | 12.1 | 13.6 | met on the schematic |
 | refractory mode beyond the specification: OFF threshold magnitude at 10 pA and 1 nA at the largest ib_refr | at least 10, at most 25 | 14.1 | points | tt | 13 | 14.1 | met on the schematic |
 | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
