@@ -25,7 +25,7 @@ class RefractorySetting(NamedTuple):
     ib_amp: float
 
 
-# the refractory table of the README, smallest to largest; the shortest hold needs the faster amplifier
+# the refractory table of the README, smallest to largest; the two shortest holds need the faster amplifier
 REFRACTORY_SETTINGS = (
     RefractorySetting(2e-11, 2e-9),
     RefractorySetting(5e-11, 2e-9),
