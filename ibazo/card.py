@@ -155,8 +155,9 @@ class Card:
         self.flags["--refractory_period"] = significant(seconds, REFRACTORY_DIGITS)
         self.flags["--refractory_period_ns"] = str(round(1e9 * seconds))
         source = f"capture_us = {capture:.4g}, from each event until the switch stops conducting (vdiff leaving va,"
-        source += f" taken back from its 1 and 2 mV departures), beside refractory_us = {period:.4g} to rst below {extract.REOPENED_VOLTS:g} V; the refractory"
-        source += f" bench at the default ib_refr, row capture_default ({self.where(path)})"
+        source += f" taken back from its 1 and 2 mV departures), beside refractory_us = {period:.4g} to rst below"
+        source += f" {extract.REOPENED_VOLTS:g} V; the refractory bench at the default ib_refr, row capture_default"
+        source += f" ({self.where(path)})"
         self.add(("--refractory_period", "--refractory_period_ns"), source, EXTRACTED)
 
     def build(self):

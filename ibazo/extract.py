@@ -117,16 +117,15 @@ def refractory_times(record):
     return times, retriggered
 
 
-def first_apart(record, volts, after, before):
-    """First time in (after, before] at which vdiff is more than volts from va, interpolated, or None."""
-    distance = np.abs(record.vdiff - record.va)
-    inside = np.flatnonzero((distance > volts) & (record.time > after) & (record.time <= before))
+def first_apart(time, distance, volts, after, before):
+    """First time in (after, before] at which distance exceeds volts, interpolated, or None."""
+    inside = np.flatnonzero((distance > volts) & (time > after) & (time <= before))
     if len(inside) == 0:
         return None
     at = inside[0]
     low, high = distance[at - 1], distance[at]
     share = min(max((volts - low) / (high - low), 0.0), 1.0) if high > low else 1.0
-    return record.time[at - 1] + share * (record.time[at] - record.time[at - 1])
+    return time[at - 1] + share * (time[at] - time[at - 1])
 
 
 def capture_times(record):
@@ -136,6 +135,7 @@ def capture_times(record):
     speed. The last event may see no capture before the record ends."""
     found = judged(record, events(record))
     releases = crossings(record.time, record.rst, RELEASE_SHARE * record.vdd, rising=False)
+    distance = np.abs(record.vdiff - record.va)
     times = []
     for index, (when, _) in enumerate(found):
         last = index + 1 == len(found)
@@ -143,8 +143,8 @@ def capture_times(record):
         later = releases[(releases > when) & (releases < following)]
         if len(later) == 0:
             continue
-        first = first_apart(record, CAPTURE_VOLTS, later[0], following)
-        second = first_apart(record, 2 * CAPTURE_VOLTS, later[0], following)
+        first = first_apart(record.time, distance, CAPTURE_VOLTS, later[0], following)
+        second = first_apart(record.time, distance, 2 * CAPTURE_VOLTS, later[0], following)
         if first is None or second is None:
             if last:
                 break
@@ -361,8 +361,6 @@ def refractory_figures(times, retriggered):
 
 
 def capture_figures(times):
-    if not times:
-        return []
     return [
         ("capture_us", 1e6 * np.mean(times)),
         ("capture_min_us", 1e6 * min(times)),
