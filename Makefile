@@ -8,7 +8,7 @@ CROSSINGS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c 
 PACKAGES := numpy scipy matplotlib pytest klayout
 GDS := build/gds/core.gds
 
-.PHONY: sim mc layout extract picture crossings curves datasheet check test packages corner
+.PHONY: sim mc layout extract picture crossings temperature curves datasheet check test packages corner
 
 # Each row keeps its own photocurrents. A sweep of every row over all three would judge
 # the 1 nA latency rows at 10 pA.
@@ -41,6 +41,15 @@ crossings: $(GDS)
 	done; \
 	$(PYTHON) -m ibazo.corners build/crossings $(CROSSINGS) > build/crossings/corners.md && \
 	mv build/crossings/corners.md doc/corners.md && exit $$status
+
+# The thresholds at 0 C and 70 C at tt on bench sources and on the generator, outside CI
+TEMPERATURES := tt_0c tt_70c
+
+temperature: $(GDS)
+	@status=0; for corner in $(TEMPERATURES); do \
+	    signoff sim crossings/temperature.toml ramps ramps_generator --corner $$corner --samples 0 \
+	        --out build/temperature/$$corner || status=1; \
+	done; exit $$status
 
 # The datasheet's sweep, outside CI: build/curves/ and its record.md, which names the commit.
 # A tree whose design files differ from that commit would give curves of no commit, so it is refused.
