@@ -2,10 +2,10 @@
 .include caparray.spice
 .include comparator.spice
 
-.subckt core vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd vss
+.subckt core vsf vref von voff rst rst_b vdiff on_raw off_raw vb_amp vb_cmp vdd vss
 
 * differencing amplifier
-Xamp vref va vdiff ib_amp vdd vss ota
+Xamp vref va vdiff vb_amp vdd vss ota
 Xcaps vsf va vdiff vss caparray
 
 * reset switch, nfet minimum size
@@ -15,14 +15,7 @@ XMresetn va rst vdiff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.12
 XMresetp va rst_b vdiff vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * comparators
-Xon vdiff von on_raw ib_cmp vdd vss comparator
-Xoff voff vdiff off_raw ib_cmp vdd vss comparator
-
-* amplifier master, two tail units for 1:5
-XMampm0 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMampm1 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* comparator master, one tail unit for 1:10, since 2 nA tails took 16 us of the latency
-XMcmpm0 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xon vdiff von on_raw vb_cmp vdd vss comparator
+Xoff voff vdiff off_raw vb_cmp vdd vss comparator
 
 .ends core

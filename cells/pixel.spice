@@ -1,8 +1,8 @@
-.subckt pixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_refr vdd vss
-xphotoreceptor pd vpr ib_pr vdd vss photoreceptor
-xfollower vpr vsf ib_sf vdd vss follower
-xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd vss core
-xreset on_raw off_raw rst rst_b on off ib_refr vdd vss reset
+.subckt pixel pd on off vref von voff vb_pr vb_sf vb_amp vb_cmp vb_refr vdd vss
+xphotoreceptor pd vpr vb_pr vdd vss photoreceptor
+xfollower vpr vsf vb_sf vdd vss follower
+xcore vsf vref von voff rst rst_b vdiff on_raw off_raw vb_amp vb_cmp vdd vss core
+xreset on_raw off_raw rst rst_b on off vb_refr vdd vss reset
 
 * wire estimates between blocks
 Cwire_vpr vpr vss 1f

@@ -1,4 +1,4 @@
-.subckt reset on_raw off_raw rst rst_b on off ib_refr vdd vss
+.subckt reset on_raw off_raw rst rst_b on off vb_refr vdd vss
 * Logic lengths are 0.25 um or more: a 0.15 um pfet leaks about 30 nA/um at ff_1v98_70c.
 * Each polarity has its own set-reset latch, so that no latch node moves while the other polarity sets.
 
@@ -45,15 +45,14 @@ XMrst_b_pu rst_b active rst_b_starve vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 a
 * The injection is flattest over the corners at 0.64 um. At 0.84 um rst_b rose more slowly.
 XMrst_b_starve rst_b_starve release_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * release bias, half of ib_refr in each branch, so that the hold takes most of a short refractory period
-XMrelease_source release_p ib_refr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrelease_source release_p vb_refr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrelease_p release_p release_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrelease_mirror release_n release_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrelease_n release_n release_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * hold delay
-* master and ramp sink, weak inversion at 0.2 nA, 16 um2 each for matching
-XMmaster ib_refr ib_refr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink sink ib_refr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ramp sink, 1:1 with its master, weak inversion at 0.2 nA, 16 um2 for matching
+XMsink sink vb_refr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 45 fF from vdd to the detector's trip at 0.2 nA is 210 to 285 us over the corners
 * bottom plate on vdd so that the ramp follows the supply at power-up
 XCramp vdd ramp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
