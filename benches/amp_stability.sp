@@ -8,8 +8,8 @@ Vdd vdd 0 {vdd}
 Vvpr vpr_source 0 0.9
 Rvpr vpr_source vpr 10meg
 Cvpr vpr 0 80f
-Xfollower vpr vsf ib_sf vdd 0 follower
-Iib_sf vdd ib_sf {ib_sf}
+Xfollower vpr vsf vb_sf vdd 0 follower
+Iib_sf vdd vb_sf {ib_sf}
 
 * reset held on
 Vrst rst 0 {vdd}

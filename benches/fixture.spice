@@ -4,12 +4,13 @@
 .include benches/references.spice
 .include benches/biases.spice
 
-* bias currents
-Iib_pr ib_pr 0 {ib_pr}
-Iib_sf vdd ib_sf {ib_sf}
-Iib_amp vdd ib_amp {ib_amp}
-Iib_cmp vdd ib_cmp {ib_cmp}
-Iib_refr vdd ib_refr {ib_refr}
+* bias currents into the masters, each drawn from vdd
+Iib_pr vb_pr 0 {ib_pr}
+Iib_sf vdd vb_sf {ib_sf}
+Iib_amp vdd vb_amp {ib_amp}
+Iib_cmp vdd vb_cmp {ib_cmp}
+Iib_refr vdd vb_refr {ib_refr}
+Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
 * about the refractory period at this ib_refr (0.2 nA gives 340 to 420 us)
 .param refractory_estimate = {85f / ib_refr}
 
@@ -17,7 +18,7 @@ Iib_refr vdd ib_refr {ib_refr}
 Vvref vref_source 0 {vref}
 Rvref vref_source vref 100k
 
-Xpixel pd on off vref von voff ib_pr ib_sf ib_amp ib_cmp ib_refr vdd 0 pixel
+Xpixel pd on off vref von voff vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 pixel
 Con on 0 10f
 Coff off 0 10f
 

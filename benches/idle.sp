@@ -1,6 +1,7 @@
 ibazo idle: events and the drift of vdiff during 20 ms of constant photocurrent after settling
 .param iph=10p
 .include cells/pixel.spice
+.include cells/masters.spice
 .include benches/fixture.spice
 
 .param t_settle = 10m

@@ -3,15 +3,18 @@ ibazo photoreceptor noise at vpr, 1 Hz to 1 MHz
 Vdd vdd 0 {vdd}
 .include benches/photodiode.spice
 .include benches/biases.spice
+.include cells/masters.spice
 Vcontrast contrast 0 0
 * ngspice current sources are silent: the photodiode's shot noise is added below
 Bcurrent photocurrent 0 V = {iph} * exp(v(contrast)) + 1f * pow(2, (temper - 27) / 8)
 Bkelvin kelvin 0 V = temper + 273.15
 Iprobe 0 pd dc 0 ac 1
-Ipr ib_pr 0 {ib_pr}
-Isf vdd ib_sf {ib_sf}
-Xpr pd vpr ib_pr vdd 0 photoreceptor
-Xsf vpr vsf ib_sf vdd 0 follower
+Ipr vb_pr 0 {ib_pr}
+Isf vdd vb_sf {ib_sf}
+* the other masters idle
+Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
+Xpr pd vpr vb_pr vdd 0 photoreceptor
+Xsf vpr vsf vb_sf vdd 0 follower
 Cload vsf 0 520f
 .save v(vpr) v(vsf) v(photocurrent) v(kelvin) onoise_spectrum onoise_total
 .control

@@ -1,6 +1,7 @@
 ibazo power: static supply power at constant photocurrent, bias masters included
 .param iph=100p
 .include cells/pixel.spice
+.include cells/masters.spice
 .include benches/fixture.spice
 
 .param t_settle = 3m

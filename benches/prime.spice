@@ -19,7 +19,7 @@
 
 * draws back all of ib_refr but prime_refr while each prime event is held
 .param held = {ib_refr - prime_refr}
-Iprime_refr ib_refr vdd PWL(0 0 {t_settle - held_early} 0 {t_settle - held_early + 1u} {held}
+Iprime_refr vb_refr vdd PWL(0 0 {t_settle - held_early} 0 {t_settle - held_early + 1u} {held}
 + {t_settle + prime_edge + prime_settle} {held} {t_settle + prime_edge + prime_settle + 1u} 0
 + {t_prime - held_early} 0 {t_prime - held_early + 1u} {held}
 + {t_prime + prime_edge + prime_settle} {held} {t_prime + prime_edge + prime_settle + 1u} 0)

@@ -2,6 +2,7 @@
 * The deck drives vsf, rst and rst_b.
 .include benches/references.spice
 .include benches/biases.spice
+.include cells/masters.spice
 .param step=10m
 .param edge=1u
 .param t_step=200u
@@ -10,10 +11,12 @@
 * reference through 100 kOhm, with a small step
 Vvref vref_source 0 PWL(0 {vref} {t_step} {vref} {t_step + edge} {vref + step})
 Rvref vref_source vref 100k
-Iib_amp vdd ib_amp {ib_amp}
-Iib_cmp vdd ib_cmp {ib_cmp}
+Iib_amp vdd vb_amp {ib_amp}
+Iib_cmp vdd vb_cmp {ib_cmp}
+* vb_sf fed by the deck where it has a follower, the other masters idle
+Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
 
-Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd 0 core
+Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw vb_amp vb_cmp vdd 0 core
 * reset block inputs
 Con_raw on_raw 0 5f
 Coff_raw off_raw 0 5f

@@ -1,6 +1,7 @@
 ibazo refractory: time from each event to the reopened switch, on a ramp that keeps the pixel firing
 .param iph=1n
 .include cells/pixel.spice
+.include cells/masters.spice
 .include benches/fixture.spice
 
 .param events = 5

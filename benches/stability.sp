@@ -10,11 +10,14 @@ ibazo photoreceptor stability on small photocurrent steps
 Vdd vdd 0 {vdd}
 .include benches/photodiode.spice
 .include benches/biases.spice
+.include cells/masters.spice
 Vcontrast contrast 0 PWL(0 0 {tup} 0 {tup + edge} {contrast_step} {tdown} {contrast_step} {tdown + edge} 0)
-Ipr ib_pr 0 {ib_pr}
-Isf vdd ib_sf {ib_sf}
-Xpr pd vpr ib_pr vdd 0 photoreceptor
-Xsf vpr vsf ib_sf vdd 0 follower
+Ipr vb_pr 0 {ib_pr}
+Isf vdd vb_sf {ib_sf}
+* the other masters idle
+Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
+Xpr pd vpr vb_pr vdd 0 photoreceptor
+Xsf vpr vsf vb_sf vdd 0 follower
 Cload vsf 0 520f
 .save v(vpr)
 .csparam tup={tup}

@@ -2,6 +2,7 @@ ibazo startup: supply ramp from 0 V with the reset latch forced to either state
 .param iph=100p
 .param reset_init=0
 .include cells/pixel.spice
+.include cells/masters.spice
 .include benches/fixture.spice
 
 .param t_ramp = 20u

@@ -1,6 +1,7 @@
 ibazo steps: no event on 5% steps, right events and latency on 20% and 2x steps
 .param iph=100p
 .include cells/pixel.spice
+.include cells/masters.spice
 .include benches/fixture.spice
 
 .include benches/prime.spice

@@ -16,7 +16,7 @@ CURRENTS = (1e-11, 1e-10, 1e-9)
 CURRENT_NAMES = {1e-11: "10pA", 1e-10: "100pA", 1e-9: "1nA"}
 SAMPLE_CURRENT = 1e-10
 SAMPLES = 100
-LIBRARY = ("photoreceptor", "follower", "core", "reset")
+LIBRARY = ("photoreceptor", "follower", "core", "reset", "masters")
 NGSPICE_MINUTES = 30
 
 # oxide thickness of the kit's nfet_01v8 and pfet_01v8

@@ -3,12 +3,15 @@ ibazo model: 3 dB bandwidth of the photoreceptor's transimpedance at vpr
 Vdd vdd 0 {vdd}
 .include benches/photodiode.spice
 .include benches/biases.spice
+.include cells/masters.spice
 Vcontrast contrast 0 0
 Iprobe 0 pd dc 0 ac 1
-Ipr ib_pr 0 {ib_pr}
-Isf vdd ib_sf {ib_sf}
-Xpr pd vpr ib_pr vdd 0 photoreceptor
-Xsf vpr vsf ib_sf vdd 0 follower
+Ipr vb_pr 0 {ib_pr}
+Isf vdd vb_sf {ib_sf}
+* the other masters idle
+Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
+Xpr pd vpr vb_pr vdd 0 photoreceptor
+Xsf vpr vsf vb_sf vdd 0 follower
 * C1 and its wiring, as the noise bench
 Cload vsf 0 520f
 .save v(vpr)

@@ -3,22 +3,25 @@ ibazo model: operating points, slope and comparator trip points
 .include benches/references.spice
 .include benches/photodiode.spice
 .include benches/biases.spice
+.include cells/masters.spice
 
 Vdd vdd 0 {vdd}
 Vvref vref 0 {vref}
 Vcontrast contrast 0 0
 
-* bias currents, as the pixel fixture
-Iib_pr ib_pr 0 {ib_pr}
-Iib_sf vdd ib_sf {ib_sf}
-Iib_amp vdd ib_amp {ib_amp}
-Iib_cmp vdd ib_cmp {ib_cmp}
+* bias currents and masters, as the pixel fixture and in its order, so that a sample draws the pixel's devices
+Iib_pr vb_pr 0 {ib_pr}
+Iib_sf vdd vb_sf {ib_sf}
+Iib_amp vdd vb_amp {ib_amp}
+Iib_cmp vdd vb_cmp {ib_cmp}
+Iib_refr vdd vb_refr {ib_refr}
+Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
 
-Xpr pd vpr ib_pr vdd 0 photoreceptor
-Xsf vpr vsf ib_sf vdd 0 follower
+Xpr pd vpr vb_pr vdd 0 photoreceptor
+Xsf vpr vsf vb_sf vdd 0 follower
 
 * core held in reset, so that vdiff is vref plus the amplifier's offset
-Xcore vsf vref von voff vdd 0 vdiff on_raw off_raw ib_amp ib_cmp vdd 0 core
+Xcore vsf vref von voff vdd 0 vdiff on_raw off_raw vb_amp vb_cmp vdd 0 core
 Con_raw on_raw 0 5f
 Coff_raw off_raw 0 5f
 

@@ -6,6 +6,7 @@ ibazo model: injection step, residue and comparator delay on a ramp at vpr
 .include benches/references.spice
 .include benches/ramp_rate.spice
 .include benches/biases.spice
+.include cells/masters.spice
 
 * timing
 .param span = 45
@@ -23,11 +24,12 @@ Vdd vdd 0 {vdd}
 Vvref vref_source 0 {vref}
 Rvref vref_source vref 100k
 
-* bias currents, as the pixel fixture
-Iib_sf vdd ib_sf {ib_sf}
-Iib_amp vdd ib_amp {ib_amp}
-Iib_cmp vdd ib_cmp {ib_cmp}
-Iib_refr vdd ib_refr {ib_refr}
+* bias currents, as the pixel fixture; the photoreceptor's master idles
+Iib_sf vdd vb_sf {ib_sf}
+Iib_amp vdd vb_amp {ib_amp}
+Iib_cmp vdd vb_cmp {ib_cmp}
+Iib_refr vdd vb_refr {ib_refr}
+Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
 
 * vpr: settle, one forced OFF and one ON event, ramp up and down
 Vvpr vpr 0 PWL(0 {vpr_level} {t_prime} {vpr_level} {t_prime + 10u} {vpr_level - prime_depth}
@@ -35,9 +37,9 @@ Vvpr vpr 0 PWL(0 {vpr_level} {t_prime} {vpr_level} {t_prime + 10u} {vpr_level - 
 + {t_ramp} {vpr_level} {t_top} {vpr_level + vpr_span} {t_bottom} {vpr_level} {t_stop} {vpr_level})
 Vwindow window 0 PWL(0 0 {t_ramp} 0 {t_ramp + 1n} 1)
 
-Xsf vpr vsf ib_sf vdd 0 follower
-Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw ib_amp ib_cmp vdd 0 core
-Xreset on_raw off_raw rst rst_b on off ib_refr vdd 0 reset
+Xsf vpr vsf vb_sf vdd 0 follower
+Xcore vsf vref von voff rst rst_b vdiff on_raw off_raw vb_amp vb_cmp vdd 0 core
+Xreset on_raw off_raw rst rst_b on off vb_refr vdd 0 reset
 Con on 0 10f
 Coff off 0 10f
 
