@@ -513,18 +513,6 @@ def draw_reset_switch(cell, x, y, sizes):
     }
 
 
-@footprint
-def draw_master(cell, x, y, net, sizes):
-    """Diode-connected nfet master of units in parallel; y is the centre of its vss rail."""
-    gates, diffusions = unit_row("vss", net, net, sizes["units"])
-    row_y = y + 415
-    buses, _ = zone(row_y + sizes["w"] + ZONE, [net])
-    row = mosfet_row(cell, x, row_y, "nfet", sizes["w"], sizes["l"], gates, diffusions, reach=buses, tap="vss")
-    xs = row["strips"][net]
-    bus(cell, buses[net], xs)
-    return {net: ("met2", min(xs), buses[net]), "vss": ("met1", x + 100, row["rail"])}
-
-
 def draw_capacitor_array(cell, x, y, sizes, straps):
     """Units at one pitch, the outer ring dummies with both plates on vss; y is the bottom of the vss margin."""
     unit, units, c2_place = sizes["unit"], sizes["units"], sizes["c2"]
@@ -637,10 +625,6 @@ SWITCH_SIZES = {
     "nfet": {"w": 420, "l": 150, "va": 400, "vdiff": 290},
     "pfet": {"w": 800, "l": 150, "va": 290, "vdiff": 290},
 }
-MASTER_SIZES = {
-    "amplifier": {"w": 1000, "l": 4000, "units": 2},
-    "comparator": {"w": 1000, "l": 4000, "units": 1},
-}
 CAPACITOR_SIZES = {"unit": 4000, "units": 6, "c2": (3, 2)}
 # (column, row) pairs; C2 at (3, 2) gets two strap ends, as a C1 unit has on average,
 # so that the extracted strap loading per unit matches
@@ -662,10 +646,8 @@ def draw_core(top):
     upper_y = 19870  # a comparator and 0.6 um up: the OTA beside the ON comparator, their rails in line
     switch = draw_reset_switch(top, switch_x, switch_y, SWITCH_SIZES)
     ota = draw_ota(top, ota_x, upper_y, OTA_SIZES)
-    amplifier_master = draw_master(top, ota_x + 125, 285, "ib_amp", MASTER_SIZES["amplifier"])
-    comparator_master = draw_master(top, amplifier_master["box"][2] + 1125, 285, "ib_cmp", MASTER_SIZES["comparator"])
     gap = ota["box"][2]
-    # the supply lines stand between vdiff and ib_cmp
+    # the supply lines stand between vdiff and vb_cmp
     vdiff_x, ground_x, supply_x, bias_x = (gap + offset for offset in (400, 1100, 1800, 2600))
     comparator_x = gap + 3200
     off = draw_comparator(top, comparator_x, 0, COMPARATOR_SIZES)
@@ -704,12 +686,11 @@ def draw_core(top):
     riser(top, threshold_x, [off["inp"][2]], 0)
     extend(top, on["inn"], threshold_x)
     riser(top, threshold_x, [on["inn"][2]], top_edge)
-    ib_amp_x = ota_x + 2500
-    extend(top, amplifier_master["ib_amp"], ib_amp_x)
-    riser(top, ib_amp_x, [amplifier_master["ib_amp"][2], ota["nbias"][2]], 0)
-    for port in (comparator_master["ib_cmp"], off["nbias"], on["nbias"]):
+    amplifier_bias_x = ota_x + 2500
+    riser(top, amplifier_bias_x, [ota["nbias"][2]], 0)
+    for port in (off["nbias"], on["nbias"]):
         extend(top, port, bias_x)
-    riser(top, bias_x, [comparator_master["ib_cmp"][2], off["nbias"][2], on["nbias"][2]], 0)
+    riser(top, bias_x, [off["nbias"][2], on["nbias"][2]], 0)
 
     # rst and rst_b as a pair from the bottom edge
     reset_x = {"rst": switch_x + 1950, "rst_b": switch_x + 2650}
@@ -717,7 +698,7 @@ def draw_core(top):
         extend(top, switch[name], x)
         riser(top, x, [switch[name][2]], 0)
 
-    # vss: bottom rail from the array's tap through the masters to the OFF comparator,
+    # vss: bottom rail from the array's tap to the OFF comparator,
     # the switch onto the OTA's tail rail, that on to the ON comparator's and down to the bottom rail
     rail_to(top, 285, array["tap"].right - 700, comparator_x + 400)
     _, rail_x, rail_y = switch["vss"]
@@ -751,8 +732,8 @@ def draw_core(top):
         "vdiff": ("met3", vdiff_x, top_edge - 200),
         "on_raw": on["out"],
         "off_raw": off["out"],
-        "ib_amp": ("met3", ib_amp_x, 200),
-        "ib_cmp": ("met3", bias_x, 200),
+        "vb_amp": ("met3", amplifier_bias_x, 200),
+        "vb_cmp": ("met3", bias_x, 200),
         "vdd": ("met1", ota_x + 2000, ota["rails"]["left"]),
         "vss": ("met3", 500, 500),
     }
