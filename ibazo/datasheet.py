@@ -69,7 +69,7 @@ MODE_RESULTS = [
 ]
 
 REFRACTORY_NUMBERS = ["ib_refr_a", "ib_amp_a", "refractory_us", "capture_us", "max_rate_per_s"]
-BIAS_PORTS = ("ib_pr", "ib_sf", "ib_amp", "ib_cmp", "ib_refr", "vref", "von, voff")
+BIAS_PORTS = ("vb_pr", "vb_sf", "vb_amp", "vb_cmp", "vb_refr", "vref", "von, voff")
 BIAS_HEADER = "| Port | Bench value | Master and ratio |"
 
 
@@ -186,8 +186,8 @@ def design():
         "event output and closes the switch across C2 for the hold time that ib_refr sets. The amplifier then sits in",
         "unity gain, and C1 stores the level of vsf with the amplifier's offset (auto-zeroing), so the next event counts",
         "from there. The switch opens slowly, so that the amplifier takes back most of the switch's channel charge.",
-        "The core (amplifier, capacitor array, switch, both comparators and their bias masters) is drawn; the",
-        "photoreceptor, the follower and the reset block are simulated from their schematics.",
+        "The core (amplifier, capacitor array, switch and both comparators) is drawn; the photoreceptor, the follower,",
+        "the reset block and the bias masters are simulated from their schematics.",
     )
     return lines
 
@@ -196,8 +196,9 @@ def pins(inputs):
     vdd = sorted({corner["vdd"] for corner in inputs.corner_table})
     lines = ["## Pins and biases", ""]
     lines += paragraph(
-        "Biases enter as bench currents into diode-connected masters, since the array's bias generator lies outside the",
-        "pixel. The references come from bench sources through 100 kOhm each. The bench photodiode is 40 fF in parallel",
+        "The pixel takes its biases as gate voltages, which the array's bias generator will make. On the bench they come",
+        "from bench currents into diode-connected masters (cells/masters.spice) outside the pixel. The references come",
+        "from bench sources through 100 kOhm each. The bench photodiode is 40 fF in parallel",
         "with the photocurrent and a dark current of 1 fA at 27 C that doubles every 8 C. The bench values below are",
         f"those of the bias table in {inputs.readme}.",
     )

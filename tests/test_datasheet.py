@@ -58,7 +58,7 @@ def test_known_values_give_the_table_lines(case):
     assert any(line.startswith("| refractory period, largest ib_refr, 1 nA | at most 25 |") and "| 20.0 | 20.1 |" in line for line in lines)
     assert "| tt | 0.50 | 2.00 | 0.01 |" in lines
     assert any("5916 um2" in line for line in lines)
-    assert "| ib_refr | in | 0.2 nA pushed in | nfet master, 1:1 hold ramp |" in lines
+    assert "| vb_refr | in | ib_refr, 0.2 nA pushed in | nfet master, 1:1 hold ramp |" in lines
 
 
 def test_missed_stretch_row_is_marked(case):

@@ -241,11 +241,11 @@ def main(folder=HERE / "datasheet"):
     (folder / "README.md").write_text(
         f"# synthetic, written by {WRITER}\n\n## Bias and references\n\n"
         "| Port | Bench value | Master and ratio |\n|---|---|---|\n"
-        "| ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |\n"
-        "| ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |\n"
-        "| ib_amp | 2 nA pushed in | nfet master, 1:5 amplifier tail |\n"
-        "| ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |\n"
-        "| ib_refr | 0.2 nA pushed in | nfet master, 1:1 hold ramp |\n"
+        "| vb_pr | ib_pr, 10 nA pulled out | pfet master, 1:1 photoreceptor load |\n"
+        "| vb_sf | ib_sf, 1 nA pushed in | nfet master, 1:5 follower sink |\n"
+        "| vb_amp | ib_amp, 2 nA pushed in | nfet master, 1:5 amplifier tail |\n"
+        "| vb_cmp | ib_cmp, 1 nA pushed in | nfet master, 1:10 into each comparator tail |\n"
+        "| vb_refr | ib_refr, 0.2 nA pushed in | nfet master, 1:1 hold ramp |\n"
         "| vref | 0.90 V | amplifier reference and reset level |\n"
         "| von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |\n"
     )
