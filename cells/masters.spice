@@ -8,6 +8,6 @@ XMamp0 vb_amp vb_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 XMamp1 vb_amp vb_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one comparator tail unit, 1:10 into each tail, since 2 nA tails took 16 us of the latency
 XMcmp vb_cmp vb_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ramp sink's unit, 1:1, and 2:1 to each release limiter's source
+* ramp sink's unit, 1:1; the release source is half of it
 XMrefr vb_refr vb_refr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends masters
