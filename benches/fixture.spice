@@ -11,6 +11,10 @@ Iib_amp vdd vb_amp {ib_amp}
 Iib_cmp vdd vb_cmp {ib_cmp}
 Iib_refr vdd vb_refr {ib_refr}
 Xmasters vb_pr vb_sf vb_amp vb_cmp vb_refr vdd 0 masters
+* draws back all of ib_refr but prime_refr while benches/prime.spice holds a prime event
+Gprime_refr vb_refr vdd prime_hold 0 {ib_refr - prime_refr}
+* low unless benches/prime.spice drives it
+Rprime_hold prime_hold 0 1meg
 * about the refractory period at this ib_refr (0.2 nA gives 340 to 420 us)
 .param refractory_estimate = {85f / ib_refr}
 

@@ -16,7 +16,9 @@ CURRENTS = (1e-11, 1e-10, 1e-9)
 CURRENT_NAMES = {1e-11: "10pA", 1e-10: "100pA", 1e-9: "1nA"}
 SAMPLE_CURRENT = 1e-10
 SAMPLES = 100
-LIBRARY = ("photoreceptor", "follower", "core", "reset", "masters")
+LIBRARY = ("photoreceptor", "follower", "core", "reset", "masters", "biasgen")
+# the generator's rows run at these photocurrents
+GENERATOR_CURRENTS = (1e-11, 1e-9)
 NGSPICE_MINUTES = 30
 
 # oxide thickness of the kit's nfet_01v8 and pfet_01v8
@@ -356,16 +358,23 @@ def cutoff(runs, current):
 # the whole pixel
 
 
-def pixel_thresholds(runs, current):
-    name = f"ramps_{CURRENT_NAMES[current]}"
-    runs.simulate(name, runs.deck("benches/ramps.sp", {"iph": current}))
+def pixel_thresholds(runs, current, bench="ramps"):
+    """Mean thresholds of the whole pixel on the bench's ramps, and the figures that its deck printed."""
+    name = f"{bench}_{CURRENT_NAMES[current]}"
+    printed = runs.simulate(name, runs.deck(f"benches/{bench}.sp", {"iph": current}))
     os.replace(os.path.join(runs.folder, "ramps.raw"), os.path.join(runs.folder, f"{name}.raw"))
     try:
         figures, _ = extract.figures("ramps", extract.load(os.path.join(runs.folder, f"{name}.raw"), "ramps"))
     except extract.ExtractError as error:
         raise RunError(f"{name}: {error}") from None
     figures = dict(figures)
-    return figures["threshold_on"], figures["threshold_off"]
+    return figures["threshold_on"], figures["threshold_off"], printed
+
+
+def generator_references(printed, name):
+    """vref and the windows in V as the generator's lines give them to the pixel."""
+    vref, window_on, window_off = need(printed, ("generator_vref_v", "generator_window_on_mv", "generator_window_off_mv"), name)
+    return {"vref": vref, "window_on": 1e-3 * window_on, "window_off": 1e-3 * window_off}
 
 
 def comparators_at(references, nominal):
@@ -489,6 +498,27 @@ def predictions(figures):
     return out, spread
 
 
+def on_generator(figures, references, current):
+    """The model's mean thresholds with the generator's vref and windows in place of the bench's."""
+    corner, _, _, _, _ = corner_model(dict(figures, references=references))
+    return corner.threshold_on(current), corner.threshold_off(current)
+
+
+def compare(out, prefix, name, model_on, model_off, on, off):
+    out[f"model_{prefix}on_{name}_points"] = model_on
+    out[f"model_{prefix}off_{name}_points"] = model_off
+    out[f"transistor_{prefix}on_{name}_points"] = on
+    out[f"transistor_{prefix}off_{name}_points"] = off
+    out[f"difference_{prefix}on_{name}_points"] = model_on - on
+    out[f"difference_{prefix}off_{name}_points"] = model_off - off
+
+
+def errors(out, prefix, currents):
+    for polarity in ("on", "off"):
+        differences = [out[f"difference_{prefix}{polarity}_{CURRENT_NAMES[current]}_points"] for current in currents]
+        out[f"error_{prefix}{polarity}_points"] = largest(differences)
+
+
 def largest(differences):
     """The largest difference by size, as a positive figure: a lone max passes no negative one."""
     return max(abs(difference) for difference in differences)
@@ -497,6 +527,9 @@ def largest(differences):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibazo.blocks")
     parser.add_argument("--ramps", action="store_true", help="also run the whole-pixel ramps and print the model's error")
+    parser.add_argument(
+        "--generator", action="store_true", help="also run the pixel on the shared bias generator and print the model's error there"
+    )
     parser.add_argument("--seed", type=int, default=0, help="draw the samples as signoff's --seed does (0: seed k for sample k)")
     arguments = parser.parse_args(argv)
     try:
@@ -518,14 +551,19 @@ def main(argv=None):
         if arguments.ramps:
             for current in CURRENTS:
                 name = CURRENT_NAMES[current]
-                on, off = pixel_thresholds(runs, current)
-                out[f"transistor_on_{name}_points"] = on
-                out[f"transistor_off_{name}_points"] = off
-                out[f"difference_on_{name}_points"] = out[f"model_on_{name}_points"] - on
-                out[f"difference_off_{name}_points"] = out[f"model_off_{name}_points"] - off
-            for polarity in ("on", "off"):
-                differences = [out[f"difference_{polarity}_{CURRENT_NAMES[current]}_points"] for current in CURRENTS]
-                out[f"error_{polarity}_points"] = largest(differences)
+                on, off, _ = pixel_thresholds(runs, current)
+                compare(out, "", name, out[f"model_on_{name}_points"], out[f"model_off_{name}_points"], on, off)
+            errors(out, "", CURRENTS)
+        if arguments.generator:
+            for current in GENERATOR_CURRENTS:
+                name = CURRENT_NAMES[current]
+                on, off, printed = pixel_thresholds(runs, current, "ramps_generator")
+                references = generator_references(printed, f"ramps_generator_{name}")
+                model_on, model_off = on_generator(figures, references, current)
+                compare(out, "generator_", name, model_on, model_off, on, off)
+                out[f"generator_window_on_{name}_mv"] = 1e3 * references["window_on"]
+                out[f"generator_window_off_{name}_mv"] = 1e3 * references["window_off"]
+            errors(out, "generator_", GENERATOR_CURRENTS)
     except (RunError, model.ModelError) as error:
         print(f"blocks: error: {error}", file=sys.stderr)
         return 1

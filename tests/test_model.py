@@ -204,6 +204,20 @@ def test_predictions_from_known_figures():
     assert out["mv_per_point"] == pytest.approx(1e3 * VOLTS_PER_POINT)
 
 
+def test_generator_window_scales_the_model_thresholds():
+    printed = {"generator_vref_v": VREF, "generator_window_on_mv": 2e3 * WINDOW, "generator_window_off_mv": 1e3 * WINDOW}
+    references = blocks.generator_references(printed, "ramps_generator_10pA")
+    on, off = blocks.on_generator(figures(), references, 1e-11)
+    bench, _ = blocks.predictions(figures())
+    assert on - bench["model_on_10pA_points"] == pytest.approx(WINDOW / VOLTS_PER_POINT, rel=1e-9)
+    assert off == pytest.approx(bench["model_off_10pA_points"], rel=1e-9)
+
+
+def test_generator_run_without_its_window_fails_clearly():
+    with pytest.raises(blocks.RunError, match="ramps_generator_1nA printed no generator_window_off_mv"):
+        blocks.generator_references({"generator_vref_v": VREF, "generator_window_on_mv": 50.0}, "ramps_generator_1nA")
+
+
 @pytest.mark.parametrize(
     "damage, message",
     [
