@@ -24,7 +24,7 @@ opens slowly (about 100 us/V on rst and rst_b at the default ib_refr, from half 
 takes back most of the switch's channel charge and the release step hardly depends on the supply (design notes,
 section Reset). ib_refr alone sets the refractory period, from the event until the switch is open again (section
 Refractory period). The blocks are hand-written SPICE under `cells/`, one block
-a file. The core (differencing amplifier, capacitor array, reset switch, both comparators and their masters) is
+a file. The core (differencing amplifier, capacitor array, reset switch and both comparators) is
 drawn by `layout/core.py`.
 
 ## Results
@@ -158,7 +158,7 @@ Icarus test or OpenROAD flow, and its faults are planted in the transistors.
 |---|---|
 | drc | 0 errors in KLayout's deck and in Magic's full rules |
 | lvs | netgen match against cells/core.spice |
-| pex | 413 fF of extracted wiring |
+| pex | 405.2 fF of extracted wiring |
 | core_stability, extracted core alone, 10 mV step on vref in reset | 0% overshoot at all five corners (limit 10%) |
 | faults | the planted layout fault (one C1 unit left off the va strap) fails LVS |
 
@@ -220,8 +220,9 @@ From the `make check` above, at tt and 100 pA:
 ## Core layout
 
 The core is 151.15 x 39.14 um (5916 um2). From left to right it holds the capacitor array, a channel with va
-and the reset switch, the differencing OTA with both bias masters along the bottom edge, a channel of risers for
-vdiff, the supplies and ib_cmp, and the two comparators stacked (OFF below, ON above).
+and the reset switch, the differencing OTA, a channel of risers for vdiff, the supplies and vb_cmp, and the two
+comparators stacked (OFF below, ON above), which set the outline; the place of the bias masters, which left the
+core, is empty below the OTA.
 
 ![core layout](doc/core_layout.png)
 
@@ -285,17 +286,19 @@ curve names a run of committed sources.
 
 ## Bias and references
 
-Biases enter as bench currents into diode-connected masters, since the array's bias generator lies
-outside the pixel. The references come from bench sources through 100 kOhm each. Every bench takes the
-bias values from one include, benches/biases.spice, and the references from benches/references.spice.
+The pixel takes its biases as gate voltages on the lines vb_pr, vb_sf, vb_amp, vb_cmp and vb_refr, which every
+pixel of an array shares. On the bench, bench currents enter the diode-connected masters of cells/masters.spice,
+outside the pixel, and the masters' gates are the lines; in an array the shared bias generator drives them
+(section Shared bias generator). The references come from bench sources through 100 kOhm each. Every bench takes
+the bias values from one include, benches/biases.spice, and the references from benches/references.spice.
 
 | Port | Bench value | Master and ratio |
 |---|---|---|
-| ib_pr | 10 nA pulled out | pfet master, 1:1 photoreceptor load |
-| ib_sf | 1 nA pushed in | nfet master, 1:5 follower sink |
-| ib_amp | 2 nA pushed in; 4 nA at ib_refr of 2 nA and more | nfet master, 1:5 amplifier tail |
-| ib_cmp | 1 nA pushed in | nfet master, 1:10 into each comparator tail |
-| ib_refr | 0.2 nA pushed in; 20 pA to 4 nA in the refractory mode | nfet master, 1:1 hold ramp, and half of ib_refr into each of the two release limiters |
+| vb_pr | ib_pr, 10 nA pulled out | pfet master, 1:1 photoreceptor load |
+| vb_sf | ib_sf, 1 nA pushed in | nfet master, 1:5 follower sink |
+| vb_amp | ib_amp, 2 nA pushed in; 4 nA at ib_refr of 2 nA and more | nfet master, 1:5 amplifier tail |
+| vb_cmp | ib_cmp, 1 nA pushed in | nfet master, 1:10 into each comparator tail |
+| vb_refr | ib_refr, 0.2 nA pushed in; 20 pA to 4 nA in the refractory mode | nfet master, 1:1 hold ramp, and half of ib_refr into each of the two release limiters |
 | vref | 0.90 V | amplifier reference and reset level |
 | von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |
 

@@ -269,9 +269,10 @@ the 320 nm bus, 115 nm from the inp bus. Stacks now draw pads only on the metals
 **Unenclosed via at the switch.** The va metal1 line began at the via's centre, so the via had no metal1 around it
 on one side (via.4a, via.5a). The line now runs 160 nm past the via.
 
-**Load on vdiff.** The first routing ran von and voff 20 um beside vdiff on metal2 (3.65 fF each), and ib_cmp ran
-next to the vdiff riser (2.2 fF). The thresholds now come in through the comparators' empty left part and the
-supply lines stand between vdiff and ib_cmp, which brought vdiff from 37.2 to 33.5 fF.
+**Load on vdiff.** The first routing ran von and voff 20 um beside vdiff on metal2 (3.65 fF each), and the
+comparator bias line (then ib_cmp, now vb_cmp) ran next to the vdiff riser (2.2 fF). The thresholds now come in
+through the comparators' empty left part and the supply lines stand between vdiff and that line, which brought
+vdiff from 37.2 to 33.5 fF.
 
 **Rails tied by position.** The top-level wiring joined the amplifier's and the ON comparator's vdd rails with
 one straight line, which held only while both blocks had the same height. A 2 um input pair in the comparator
