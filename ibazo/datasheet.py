@@ -24,6 +24,7 @@ from ibazo.signoff_run import (
     item_status,
     model_runs,
     need,
+    read_figures,
     read_table,
     read_toml,
     read_values,
@@ -68,6 +69,40 @@ MODE_RESULTS = [
     ("threshold_off_short", "OFF threshold, 1 nA, largest ib_refr", EXTRACTED, "iph=1e-09", 1),
 ]
 
+# rows of the shared bias generator, beyond the specification
+GENERATOR_RESULTS = [
+    ("threshold_on_generator", "ON threshold on the generator, 10 pA", EXTRACTED, "iph=1e-11", 1),
+    ("threshold_on_generator", "ON threshold on the generator, 1 nA", EXTRACTED, "iph=1e-09", 1),
+    ("threshold_off_generator", "OFF threshold on the generator, 10 pA", EXTRACTED, "iph=1e-11", 1),
+    ("threshold_off_generator", "OFF threshold on the generator, 1 nA", EXTRACTED, "iph=1e-09", 1),
+    ("model_error_generator_on", "model ON threshold on the generator against the transistors, worst of 10 pA and 1 nA", MODEL, None, 2),
+    ("model_error_generator_off", "model OFF threshold on the generator against the transistors, worst of 10 pA and 1 nA", MODEL, None, 2),
+    ("biasgen_startup", "lines off by more than 10% 1 ms after the supply reaches 1.62 V, ramps of 1 us and 10 ms", SCHEMATIC, None, 0),
+    ("biasgen_stability", "overshoot of the worst line after a kick of its array load", SCHEMATIC, None, 1),
+    ("biasgen_power", "generator power, lines on the array's load", SCHEMATIC, None, 2),
+]
+# what the generator's lines give a pixel's unit devices, as the generator's ramps bench prints it
+GENERATOR_FIGURES = [
+    ("generator_ib_pr_na", "ib_pr (nA)", 2),
+    ("generator_ib_sf_na", "ib_sf (nA)", 3),
+    ("generator_ib_amp_na", "ib_amp (nA)", 3),
+    ("generator_ib_cmp_na", "ib_cmp (nA)", 3),
+    ("generator_ib_refr_na", "ib_refr (nA)", 3),
+    ("generator_vref_v", "vref (V)", 3),
+    ("generator_window_on_mv", "vref - von (mV)", 1),
+    ("generator_window_off_mv", "voff - vref (mV)", 1),
+]
+GENERATOR_PINS = [
+    ["vb_pr", "out", "gate line of the photoreceptor loads, referred to vdd"],
+    ["vb_sf, vb_amp, vb_cmp, vb_refr", "out", "gate lines of the follower sinks, amplifier tails, comparator tails and refractory sinks, referred to vss"],
+    ["vref", "out", "amplifier reference and reset level, held against vss"],
+    ["von, voff", "out", "vref less and plus the window, which is proportional to absolute temperature"],
+    ["refr_long", "in", "logic, high for the refractory table's smallest setting (20 pA); the benches' prime uses it"],
+    ["vdd, vss", "supply", "the array's supply"],
+    ["ib_refr, ib_amp", "parameter", "the refractory setting and the amplifier bias that goes with it"],
+]
+LINE_HEADER = "| Line |"
+TEMPERATURES = ("tt_0c", "tt_70c")
 REFRACTORY_NUMBERS = ["ib_refr_a", "ib_amp_a", "refractory_us", "capture_us", "max_rate_per_s"]
 BIAS_PORTS = ("vb_pr", "vb_sf", "vb_amp", "vb_cmp", "vb_refr", "vref", "von, voff")
 BIAS_HEADER = "| Port | Bench value | Master and ratio |"
@@ -96,6 +131,23 @@ def bias_table(path):
     return table
 
 
+def line_table(path):
+    """README.md's table of the generator's lines and their array loads, as header and rows."""
+    with open(need(path)) as handle:
+        lines = [line.strip() for line in handle]
+    starts = [index for index, line in enumerate(lines) if line.startswith(LINE_HEADER)]
+    if not starts:
+        raise DatasheetError(f"{path} has no table of the generator's lines ({LINE_HEADER} ...)")
+    rows = []
+    for line in lines[starts[0] :]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    if len(rows) < 3 or any(len(row) != len(rows[0]) for row in rows):
+        raise DatasheetError(f"{path}'s table of the generator's lines has no rows or rows of unequal length")
+    return rows[0], rows[2:]
+
+
 def record_commit(path):
     with open(need(path)) as handle:
         match = re.search(r"at commit (.+?)\. ", handle.read())
@@ -112,7 +164,7 @@ def paragraph(*parts):
 
 
 class Inputs:
-    def __init__(self, signoff, curves_folder, readme, with_model):
+    def __init__(self, signoff, curves_folder, readme, with_model, temperature_folder):
         self.corner_table = read_toml(LIMITS)["corner"]
         self.corners = [corner["name"] for corner in self.corner_table]
         self.rows = spec_rows(LIMITS, CONFIG)
@@ -131,6 +183,12 @@ class Inputs:
         self.models = model_runs(self.pixel_folder, self.corners) if with_model else {}
         self.readme = readme
         self.bias = bias_table(readme)
+        self.lines = line_table(readme)
+        self.generator = {corner: generator_figures(self.pixel_folder, corner) for corner in self.corners}
+        self.temperature_folder = temperature_folder
+        self.temperature = {
+            corner: read_values(os.path.join(temperature_folder, corner, "spec", "values.csv")) for corner in TEMPERATURES
+        }
         self.area = self.core_report.get("figures", {}).get("core.area_um2")
         if self.area is None:
             raise DatasheetError(f"{self.core_folder}/report.json has no figure core.area_um2")
@@ -376,6 +434,61 @@ def refractory(inputs):
     return lines + table_lines(["Threshold", *inputs.corners], rows)
 
 
+def generator_figures(folder, corner):
+    """The generator's printed currents, vref and windows at the corner, from its ramps bench at 10 pA."""
+    path = os.path.join(folder, "spec", "ramps_generator", f"{corner}_iph_1e-11", "run.log")
+    figures = read_figures(path)
+    missing = [name for name, _, _ in GENERATOR_FIGURES if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise DatasheetError(f"{path} has no {', '.join(missing)}")
+    return figures
+
+
+def generator(inputs):
+    lines = ["## Shared bias generator", ""]
+    lines += paragraph(
+        "In an array every pixel takes its gate-voltage biases and its references from one generator",
+        "(cells/biasgen.spice). A self-biased PTAT reference in weak inversion (I = U_T ln 8 / R, near 100 nA at 27 C,",
+        "R of res_high_po) is divided by mirrors into the masters of the five bias lines, and a buffer drives each line",
+        "onto the array's load. vref is held against vss. von and voff are vref less and plus a copy of the PTAT",
+        "current through a resistor of R's type, so the window is proportional to U_T, as the photoreceptor's slope is,",
+        "and the thresholds in points hold over temperature. Its pins:",
+    )
+    lines += table_lines(["Pin", "Direction", "Use"], GENERATOR_PINS)
+    lines += paragraph(
+        "What the lines give a pixel's unit devices at the far end of the array's load, at each corner, from the",
+        f"generator's ramps bench at 10 pA in the sign-off run of {CONFIG} (spec/ramps_generator/CORNER_iph_1e-11/run.log):",
+    )
+    rows = [[label, *(f"{inputs.generator[corner][name]:.{digits}f}" for corner in inputs.corners)] for name, label, digits in GENERATOR_FIGURES]
+    lines += table_lines(["Figure", *inputs.corners], rows)
+    lines += paragraph(f"Each line's load, for the whole 128 x 128 array, from the table in {inputs.readme}:")
+    header, rows = inputs.lines
+    lines += table_lines(header, rows)
+    lines += paragraph(
+        f"The generator's rows in the same run; they are the project's and lie beyond the specification. The pixel rows",
+        "run the photoreceptor, follower and reset from their schematics and the core from its extraction, at the far",
+        "end of the array's lines; the generator is simulated from its schematic.",
+    )
+    lines += result_rows(inputs, GENERATOR_RESULTS)
+    lines += paragraph(
+        f"Mean thresholds at tt and 1.8 V at 0 C and 70 C, on the bench's fixed 53 mV window and on the generator, in",
+        f"points, from `make temperature` ({inputs.temperature_folder}/CORNER/spec/values.csv):",
+    )
+    rows = []
+    for polarity in ("on", "off"):
+        for pick, current in (("iph=1e-11", "10 pA"), ("iph=1e-09", "1 nA")):
+            cells = [f"{polarity.upper()}, {current}"]
+            for row in (f"threshold_{polarity}", f"threshold_{polarity}_generator"):
+                cold, hot = (
+                    corner_values(inputs.temperature[corner], row, [corner], pick, f"{inputs.temperature_folder}/{corner}")[corner]
+                    for corner in TEMPERATURES
+                )
+                cells += [f"{cold:.1f}", f"{hot:.1f}", f"{hot - cold:+.2f}"]
+            rows.append(cells)
+    header = ["Threshold", "bench, 0 C", "bench, 70 C", "bench, move", "generator, 0 C", "generator, 70 C", "generator, move"]
+    return lines + table_lines(header, rows)
+
+
 def emulator_card(inputs):
     lines = ["## Emulator card", ""]
     lines += paragraph(
@@ -479,15 +592,15 @@ def curve_section(inputs):
     return lines + ["![noise](noise.png)", ""]
 
 
-def document(signoff, curves_folder, out, readme="README.md", with_model=True):
-    inputs = Inputs(signoff, curves_folder, readme, with_model)
+def document(signoff, curves_folder, out, readme="README.md", with_model=True, temperature_folder="build/temperature"):
+    inputs = Inputs(signoff, curves_folder, readme, with_model, temperature_folder)
     here = os.path.dirname(out) or "."
     for plot in PLOTS:
         need(os.path.join(here, plot), "plot")
     lines = header(inputs) + design() + pins(inputs) + results(inputs)
     if with_model:
         lines += spread(inputs)
-    lines += refractory(inputs)
+    lines += refractory(inputs) + generator(inputs)
     if with_model:
         lines += noise_events(inputs) + emulator_card(inputs)
     lines += layout(inputs) + curve_section(inputs)
@@ -499,11 +612,14 @@ def main(argv=None):
     parser.add_argument("--signoff", default="build/signoff", help="folder of the sign-off runs ibazo and core")
     parser.add_argument("--curves", default="build/curves")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--temperature", default="build/temperature", help="folder of `make temperature`")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--no-model", action="store_true", help="development only: leave the model's figures out")
     arguments = parser.parse_args(argv)
     try:
-        text = document(arguments.signoff, arguments.curves, arguments.out, arguments.readme, not arguments.no_model)
+        text = document(
+            arguments.signoff, arguments.curves, arguments.out, arguments.readme, not arguments.no_model, arguments.temperature
+        )
     except RunError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,9 @@ def case(tmp_path, monkeypatch):
 
 
 def write(case, out, with_model=True):
-    return datasheet.document(str(case / "signoff"), str(case / "curves"), str(out), str(case / "README.md"), with_model)
+    return datasheet.document(
+        str(case / "signoff"), str(case / "curves"), str(out), str(case / "README.md"), with_model, str(case / "temperature")
+    )
 
 
 def test_known_values_give_the_table_lines(case):
@@ -61,6 +63,34 @@ def test_known_values_give_the_table_lines(case):
     assert "| vb_refr | in | ib_refr, 0.2 nA pushed in | nfet master, 1:1 hold ramp |" in lines
 
 
+def test_generator_section_from_known_values(case):
+    folder, out = case
+    lines = write(folder, out).splitlines()
+    assert "## Shared bias generator" in lines
+    assert "| vref - von (mV) | 53.0 | 53.1 | 53.2 | 53.3 | 53.4 |" in lines
+    assert "| ib_refr (nA) | 0.200 | 0.300 | 0.400 | 0.500 | 0.600 |" in lines
+    assert "| vb_pr | 55.6 | 0.96 |" in lines
+    assert any(line.startswith("| ON threshold on the generator, 1 nA | at least 12, at most 15 |") and "| 13.1 | 13.2 |" in line for line in lines)
+    assert any(line.startswith("| generator power") and "| 6.00 | 6.10 |" in line for line in lines)
+    # the bench's window moves the thresholds by 3 points from 0 C to 70 C, the generator's by 0.5
+    assert "| ON, 10 pA | 14.5 | 11.5 | -3.00 | 12.8 | 13.2 | +0.50 |" in lines
+
+
+def test_generator_run_without_its_window_fails_clearly(case):
+    folder, out = case
+    log = folder / "signoff" / "ibazo" / "spec" / "ramps_generator" / "ff_1v98_70c_iph_1e-11" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("generator_window_off_mv")))
+    with pytest.raises(RunError, match="ff_1v98_70c_iph_1e-11/run.log has no generator_window_off_mv"):
+        write(folder, out)
+
+
+def test_missing_temperature_run_fails_clearly(case):
+    folder, out = case
+    shutil.rmtree(folder / "temperature" / "tt_70c")
+    with pytest.raises(RunError, match="tt_70c/spec/values.csv"):
+        write(folder, out)
+
+
 def test_missed_stretch_row_is_marked(case):
     folder, out = case
     table = folder / "signoff" / "ibazo" / "spec" / "table.md"
@@ -78,6 +108,7 @@ def test_missed_stretch_row_is_marked(case):
 def test_main_writes_the_file(case, capsys):
     folder, out = case
     arguments = ["--signoff", str(folder / "signoff"), "--curves", str(folder / "curves"), "--readme", str(folder / "README.md")]
+    arguments += ["--temperature", str(folder / "temperature")]
     assert datasheet.main(arguments + ["--out", str(out)]) == 0
     assert out.read_text().startswith("# ibazo datasheet\n")
 
@@ -137,6 +168,7 @@ def test_error_is_one_line(case, capsys):
     folder, out = case
     (folder / "signoff" / "ibazo" / "spec" / "table.md").unlink()
     arguments = ["--signoff", str(folder / "signoff"), "--curves", str(folder / "curves"), "--readme", str(folder / "README.md")]
+    arguments += ["--temperature", str(folder / "temperature")]
     assert datasheet.main(arguments + ["--out", str(out)]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("datasheet: error: no file at ")

@@ -70,7 +70,49 @@ def pixel_values():
         ]
         for current in ("1e-11", "1e-10", "1e-09"):
             values.append(("function_short_refractory", f"{corner} ib_refr=4e-09 iph={current}", 0.0, "events"))
+        values += generator_values(corner, step)
     values.append(("static_power", "tt iph=1e-10", 141.5, "nW"))
+    return values
+
+
+def generator_values(corner, step):
+    return [
+        ("threshold_on_generator", f"{corner} iph=1e-11", 13.5 + step, "points"),
+        ("threshold_on_generator", f"{corner} iph=1e-09", 13.1 + step, "points"),
+        ("threshold_off_generator", f"{corner} iph=1e-11", 13.9 + step, "points"),
+        ("threshold_off_generator", f"{corner} iph=1e-09", 13.4 + step, "points"),
+        ("model_error_generator_on", corner, 0.4 + step, "points"),
+        ("model_error_generator_off", corner, 0.3 + step, "points"),
+        ("biasgen_startup", corner, 0.0, "failures"),
+        ("biasgen_stability", corner, 1.0 + step, "%"),
+        ("biasgen_power", corner, 6.0 + step, "uW"),
+    ]
+
+
+def generator_log(index):
+    step = 0.1 * index
+    figures = {
+        "generator_ib_pr_na": 10.0 + step,
+        "generator_ib_sf_na": 1.0 + step,
+        "generator_ib_amp_na": 2.0 + step,
+        "generator_ib_cmp_na": 1.0 + step,
+        "generator_ib_refr_na": 0.2 + step,
+        "generator_vref_v": 0.9 + step,
+        "generator_window_on_mv": 53.0 + step,
+        "generator_window_off_mv": 54.0 + step,
+    }
+    lines = [f"ramps_generator deck, synthetic, written by {WRITER}"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def temperature_values(temperature):
+    """Thresholds at 0 C and 70 C: the bench's move 3 points, the generator's 0.5."""
+    hot = temperature == 70
+    values = []
+    for polarity, base in (("on", 13.0), ("off", 14.0)):
+        for current in ("1e-11", "1e-09"):
+            values.append((f"threshold_{polarity}", f"tt_{temperature}c iph={current}", base + (-1.5 if hot else 1.5), "points"))
+            values.append((f"threshold_{polarity}_generator", f"tt_{temperature}c iph={current}", base + (0.25 if hot else -0.25), "points"))
     return values
 
 
@@ -224,6 +266,7 @@ def main(folder=HERE / "datasheet"):
         for path, text in (
             (pixel / "spec" / "idle" / f"{corner}_iph_1e-11" / "post.log", idle_log(WRITER, 1.0 + index, 50.0, -1)),
             (pixel / "spec" / "refractory" / corner / "post.log", refractory_log(WRITER, 272.0 + 8 * index, 340.0 + 10 * index, 0)),
+            (pixel / "spec" / "ramps_generator" / f"{corner}_iph_1e-11" / "run.log", generator_log(index)),
         ):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
@@ -237,6 +280,9 @@ def main(folder=HERE / "datasheet"):
     }
     write_report(core / "report.json", "core", ["core_stability"], {"core.area_um2": 5915.8}, checks)
 
+    for temperature in (0, 70):
+        write_values(folder / "temperature" / f"tt_{temperature}c" / "spec" / "values.csv", temperature_values(temperature), "schematic")
+
     curves(folder / "curves")
     (folder / "README.md").write_text(
         f"# synthetic, written by {WRITER}\n\n## Bias and references\n\n"
@@ -248,6 +294,10 @@ def main(folder=HERE / "datasheet"):
         "| vb_refr | ib_refr, 0.2 nA pushed in | nfet master, 1:1 hold ramp |\n"
         "| vref | 0.90 V | amplifier reference and reset level |\n"
         "| von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |\n"
+        "\n## Shared bias generator\n\n"
+        "| Line | Per pixel (fF) | Array and wire (nF) |\n|---|---|---|\n"
+        "| vb_pr | 55.6 | 0.96 |\n"
+        "| vref | 24.8 | 0.46 |\n"
     )
 
 

@@ -11,3 +11,10 @@
 | vb_refr | ib_refr, 0.2 nA pushed in | nfet master, 1:1 hold ramp |
 | vref | 0.90 V | amplifier reference and reset level |
 | von, voff | vref - 53 mV, vref + 53 mV | comparator thresholds |
+
+## Shared bias generator
+
+| Line | Per pixel (fF) | Array and wire (nF) |
+|---|---|---|
+| vb_pr | 55.6 | 0.96 |
+| vref | 24.8 | 0.46 |
