@@ -17,7 +17,7 @@ CURRENT_NAMES = {1e-11: "10pA", 1e-10: "100pA", 1e-9: "1nA"}
 SAMPLE_CURRENT = 1e-10
 SAMPLES = 100
 LIBRARY = ("photoreceptor", "follower", "core", "reset", "masters", "biasgen")
-# the generator's rows run at these photocurrents
+# the photocurrents of the generator's threshold rows
 GENERATOR_CURRENTS = (1e-11, 1e-9)
 NGSPICE_MINUTES = 30
 
@@ -358,21 +358,20 @@ def cutoff(runs, current):
 # the whole pixel
 
 
-def pixel_thresholds(runs, current, bench="ramps"):
-    """Mean thresholds of the whole pixel on the bench's ramps, and the figures that its deck printed."""
-    name = f"{bench}_{CURRENT_NAMES[current]}"
-    printed = runs.simulate(name, runs.deck(f"benches/{bench}.sp", {"iph": current}))
+def pixel_thresholds(runs, current):
+    name = f"ramps_{CURRENT_NAMES[current]}"
+    runs.simulate(name, runs.deck("benches/ramps.sp", {"iph": current}))
     os.replace(os.path.join(runs.folder, "ramps.raw"), os.path.join(runs.folder, f"{name}.raw"))
     try:
         figures, _ = extract.figures("ramps", extract.load(os.path.join(runs.folder, f"{name}.raw"), "ramps"))
     except extract.ExtractError as error:
         raise RunError(f"{name}: {error}") from None
     figures = dict(figures)
-    return figures["threshold_on"], figures["threshold_off"], printed
+    return figures["threshold_on"], figures["threshold_off"]
 
 
 def generator_references(printed, name):
-    """vref and the windows in V as the generator's lines give them to the pixel."""
+    """vref and the windows in V as the generator's lines give them to a pixel."""
     vref, window_on, window_off = need(printed, ("generator_vref_v", "generator_window_on_mv", "generator_window_off_mv"), name)
     return {"vref": vref, "window_on": 1e-3 * window_on, "window_off": 1e-3 * window_off}
 
@@ -504,21 +503,6 @@ def on_generator(figures, references, current):
     return corner.threshold_on(current), corner.threshold_off(current)
 
 
-def compare(out, prefix, name, model_on, model_off, on, off):
-    out[f"model_{prefix}on_{name}_points"] = model_on
-    out[f"model_{prefix}off_{name}_points"] = model_off
-    out[f"transistor_{prefix}on_{name}_points"] = on
-    out[f"transistor_{prefix}off_{name}_points"] = off
-    out[f"difference_{prefix}on_{name}_points"] = model_on - on
-    out[f"difference_{prefix}off_{name}_points"] = model_off - off
-
-
-def errors(out, prefix, currents):
-    for polarity in ("on", "off"):
-        differences = [out[f"difference_{prefix}{polarity}_{CURRENT_NAMES[current]}_points"] for current in currents]
-        out[f"error_{prefix}{polarity}_points"] = largest(differences)
-
-
 def largest(differences):
     """The largest difference by size, as a positive figure: a lone max passes no negative one."""
     return max(abs(difference) for difference in differences)
@@ -528,7 +512,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibazo.blocks")
     parser.add_argument("--ramps", action="store_true", help="also run the whole-pixel ramps and print the model's error")
     parser.add_argument(
-        "--generator", action="store_true", help="also run the pixel on the shared bias generator and print the model's error there"
+        "--generator", action="store_true", help="also print the model's thresholds with vref and the window of the shared bias generator"
     )
     parser.add_argument("--seed", type=int, default=0, help="draw the samples as signoff's --seed does (0: seed k for sample k)")
     arguments = parser.parse_args(argv)
@@ -551,19 +535,24 @@ def main(argv=None):
         if arguments.ramps:
             for current in CURRENTS:
                 name = CURRENT_NAMES[current]
-                on, off, _ = pixel_thresholds(runs, current)
-                compare(out, "", name, out[f"model_on_{name}_points"], out[f"model_off_{name}_points"], on, off)
-            errors(out, "", CURRENTS)
+                on, off = pixel_thresholds(runs, current)
+                out[f"transistor_on_{name}_points"] = on
+                out[f"transistor_off_{name}_points"] = off
+                out[f"difference_on_{name}_points"] = out[f"model_on_{name}_points"] - on
+                out[f"difference_off_{name}_points"] = out[f"model_off_{name}_points"] - off
+            for polarity in ("on", "off"):
+                differences = [out[f"difference_{polarity}_{CURRENT_NAMES[current]}_points"] for current in CURRENTS]
+                out[f"error_{polarity}_points"] = largest(differences)
         if arguments.generator:
+            name = "generator"
+            references = generator_references(runs.simulate(name, runs.deck("benches/model/generator.sp", {})), name)
             for current in GENERATOR_CURRENTS:
-                name = CURRENT_NAMES[current]
-                on, off, printed = pixel_thresholds(runs, current, "ramps_generator")
-                references = generator_references(printed, f"ramps_generator_{name}")
-                model_on, model_off = on_generator(figures, references, current)
-                compare(out, "generator_", name, model_on, model_off, on, off)
-                out[f"generator_window_on_{name}_mv"] = 1e3 * references["window_on"]
-                out[f"generator_window_off_{name}_mv"] = 1e3 * references["window_off"]
-            errors(out, "generator_", GENERATOR_CURRENTS)
+                on, off = on_generator(figures, references, current)
+                out[f"model_generator_on_{CURRENT_NAMES[current]}_points"] = on
+                out[f"model_generator_off_{CURRENT_NAMES[current]}_points"] = off
+            out["generator_vref_v"] = references["vref"]
+            out["generator_window_on_mv"] = 1e3 * references["window_on"]
+            out["generator_window_off_mv"] = 1e3 * references["window_off"]
     except (RunError, model.ModelError) as error:
         print(f"blocks: error: {error}", file=sys.stderr)
         return 1

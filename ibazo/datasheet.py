@@ -75,8 +75,6 @@ GENERATOR_RESULTS = [
     ("threshold_on_generator", "ON threshold on the generator, 1 nA", EXTRACTED, "iph=1e-09", 1),
     ("threshold_off_generator", "OFF threshold on the generator, 10 pA", EXTRACTED, "iph=1e-11", 1),
     ("threshold_off_generator", "OFF threshold on the generator, 1 nA", EXTRACTED, "iph=1e-09", 1),
-    ("model_error_generator_on", "model ON threshold on the generator against the transistors, worst of 10 pA and 1 nA", MODEL, None, 2),
-    ("model_error_generator_off", "model OFF threshold on the generator against the transistors, worst of 10 pA and 1 nA", MODEL, None, 2),
     ("biasgen_startup", "lines off by more than 10% 1 ms after the supply reaches 1.62 V, ramps of 1 us and 10 ms", SCHEMATIC, None, 0),
     ("biasgen_stability", "overshoot of the worst line after a kick of its array load", SCHEMATIC, None, 1),
     ("biasgen_power", "generator power, lines on the array's load", SCHEMATIC, None, 2),
@@ -101,6 +99,8 @@ GENERATOR_PINS = [
     ["vdd, vss", "supply", "the array's supply"],
     ["ib_refr, ib_amp", "parameter", "the refractory setting and the amplifier bias that goes with it"],
 ]
+GENERATOR_CURRENTS = (("10pA", "10 pA"), ("1nA", "1 nA"))
+GENERATOR_PICKS = {"10pA": "1e-11", "1nA": "1e-09"}
 LINE_HEADER = "| Line |"
 TEMPERATURES = ("tt_0c", "tt_70c")
 REFRACTORY_NUMBERS = ["ib_refr_a", "ib_amp_a", "refractory_us", "capture_us", "max_rate_per_s"]
@@ -470,6 +470,24 @@ def generator(inputs):
         "end of the array's lines; the generator is simulated from its schematic.",
     )
     lines += result_rows(inputs, GENERATOR_RESULTS)
+    if inputs.with_model:
+        lines += paragraph(
+            "The model's mean thresholds with vref and the windows that the generator gives at each corner (model bench,",
+            "benches/model/generator.sp) against the transistors' on the generator (the rows above), in points:",
+        )
+        rows = []
+        for corner in inputs.corners:
+            for current, label in GENERATOR_CURRENTS:
+                cells = []
+                for polarity in POLARITIES:
+                    predicted = inputs.models[corner][f"model_generator_{polarity}_{current}_points"]
+                    pick = f"iph={GENERATOR_PICKS[current]}"
+                    measured = inputs.pixel(f"threshold_{polarity}_generator", pick)[corner]
+                    cells += [f"{predicted:.2f}", f"{measured:.2f}", f"{predicted - measured:+.2f}"]
+                rows.append([corner, label, *cells])
+        header = ["Corner", "Photocurrent"]
+        header += [f"{polarity.upper()}, {kind}" for polarity in POLARITIES for kind in ("model", "transistors", "difference")]
+        lines += table_lines(header, rows)
     lines += paragraph(
         f"Mean thresholds at tt and 1.8 V at 0 C and 70 C, on the bench's fixed 53 mV window and on the generator, in",
         f"points, from `make temperature` ({inputs.temperature_folder}/CORNER/spec/values.csv):",

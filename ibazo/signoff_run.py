@@ -31,6 +31,8 @@ MODEL_FIGURES = [
     "noise_event_rate_per_s",
     "mv_per_point",
 ] + [f"{kind}_{polarity}_{current}_points" for kind in KINDS for polarity in POLARITIES for current, _ in MODEL_CURRENTS]
+# the model with the shared bias generator's vref and windows, at the generator rows' photocurrents
+MODEL_FIGURES += [f"model_generator_{polarity}_{current}_points" for polarity in POLARITIES for current in ("10pA", "1nA")]
 
 
 class RunError(Exception):

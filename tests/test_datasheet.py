@@ -72,6 +72,7 @@ def test_generator_section_from_known_values(case):
     assert "| vb_pr | 55.6 | 0.96 |" in lines
     assert any(line.startswith("| ON threshold on the generator, 1 nA | at least 12, at most 15 |") and "| 13.1 | 13.2 |" in line for line in lines)
     assert any(line.startswith("| generator power") and "| 6.00 | 6.10 |" in line for line in lines)
+    assert "| ff_1v98_70c | 1 nA | 13.50 | 13.30 | +0.20 | 13.90 | 13.60 | +0.30 |" in lines
     # the bench's window moves the thresholds by 3 points from 0 C to 70 C, the generator's by 0.5
     assert "| ON, 10 pA | 14.5 | 11.5 | -3.00 | 12.8 | 13.2 | +0.50 |" in lines
 

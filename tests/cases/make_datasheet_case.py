@@ -81,8 +81,6 @@ def generator_values(corner, step):
         ("threshold_on_generator", f"{corner} iph=1e-09", 13.1 + step, "points"),
         ("threshold_off_generator", f"{corner} iph=1e-11", 13.9 + step, "points"),
         ("threshold_off_generator", f"{corner} iph=1e-09", 13.4 + step, "points"),
-        ("model_error_generator_on", corner, 0.4 + step, "points"),
-        ("model_error_generator_off", corner, 0.3 + step, "points"),
         ("biasgen_startup", corner, 0.0, "failures"),
         ("biasgen_stability", corner, 1.0 + step, "%"),
         ("biasgen_power", corner, 6.0 + step, "uW"),
@@ -175,6 +173,9 @@ def model_log(index):
             figures[f"transistor_{polarity}_{current}_points"] = base + step
             figures[f"model_{polarity}_{current}_points"] = base + step + 0.3
             figures[f"difference_{polarity}_{current}_points"] = 0.3
+    for polarity, base in (("on", 13.5), ("off", 13.9)):
+        for current, offset in (("10pA", 0.0), ("1nA", -0.4)):
+            figures[f"model_generator_{polarity}_{current}_points"] = base + offset + step + 0.2
     lines = [f"model bench, synthetic, written by {WRITER}"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
     return "\n".join(lines) + "\n"
 

@@ -26,8 +26,6 @@
 | refractory mode beyond the specification: wrong responses to the step set at the largest ib_refr | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | shared bias generator beyond the specification: ON threshold at 10 pA and 1 nA with the pixel on the generator's lines at the far end of the array's load | at least 12, at most 15 | 13.9 | points | tt | 13.1 | 13.9 | met on the schematic |
 | shared bias generator beyond the specification: OFF threshold magnitude at 10 pA and 1 nA with the pixel on the generator's lines | at least 12, at most 15 | 14.3 | points | tt | 13.4 | 14.3 | met on the schematic |
-| shared bias generator beyond the specification: largest difference between the model's and the transistors' mean ON thresholds at 10 pA and 1 nA, the model taking vref and the window from the generator's lines | at most 2 | 0.8 | points | tt | 0.4 | 0.8 | met on the schematic |
-| shared bias generator beyond the specification: the same for the OFF thresholds | at most 2 | 0.7 | points | tt | 0.3 | 0.7 | met on the schematic |
 | bias generator start-up from supply ramps of 1 us and 10 ms: biases missing or wrong after settling | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
 | overshoot of each reference and bias buffer of the generator on a load step | at most 10 | 1.4 | % | tt | 1 | 1.4 | met on the schematic |
 | shared bias generator beyond the specification: its supply power after start-up, the lines on the array's load | at most 10 | 6.4 | uW | tt | 6 | 6.4 | met on the schematic |
