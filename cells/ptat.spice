@@ -27,7 +27,8 @@ XCp ptat_p vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=40
 * cascode biases
 * Their feeds are not cascoded: a few %/V on a bias moves it by well under a mV.
 XPfeedn vcn ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* narrow and long, two in series (w=0.42 at l=20 fails the kit's parameter check at ss): high current density sets the mirrors' drain at about 6 U_T, N2's at 4 U_T
+* Narrow and long, two in series: high current density sets the mirrors' drains at about
+* 6 U_T and N2's at 4 U_T. w=0.42 at l=20 fails the kit's Pclm check at ss.
 XMvcn vcn vcn vcn_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMvcn2 vcn_mid vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XNfeedp vcp ptat_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
