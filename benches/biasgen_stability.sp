@@ -2,12 +2,12 @@ ibazo bias generator on the array's lines: charge kicks on each line, then a sup
 .param ib_refr=0.2n ib_amp=2n
 .include benches/array_lines.spice
 
+* Supply steps of 20 mV with 1 us edges come first, so that no kick is still settling under them.
+.param supply_step=20m edge=1u
+.param t_rise=0.3m t_fall=2.3m
 * a kick of 2 mV on each line's far end, down and then up, 1 us wide
 .param kick=2m kick_width=1u
-.param t_down=0.3m t_up=2.3m
-* supply steps of 20 mV with 1 us edges
-.param supply_step=20m edge=1u
-.param t_rise=4.3m t_fall=6.3m t_stop=8.3m
+.param t_down=4.3m t_up=6.3m t_stop=8.3m
 
 Vdd vdd 0 PWL(0 {vdd} {t_rise} {vdd} {t_rise + edge} {vdd + supply_step}
 + {t_fall} {vdd + supply_step} {t_fall + edge} {vdd})
@@ -45,6 +45,8 @@ Ikick_off voff_far 0 PWL(0 0 {t_down} 0 {t_down + 10n} {kick_off} {t_down + kick
 
 .save v(vdd) v(vb_pr_far) v(vb_sf_far) v(vb_amp_far) v(vb_cmp_far) v(vb_refr_far) v(vref_far) v(von_far) v(voff_far)
 .save i(vdd)
+.save v(xbiasgen.master_pr) v(xbiasgen.master_sf) v(xbiasgen.master_amp) v(xbiasgen.master_cmp) v(xbiasgen.master_refr)
++ v(xbiasgen.vref_level) v(xbiasgen.window_on) v(xbiasgen.window_off)
 
 .csparam t_down={t_down}
 .csparam t_up={t_up}
@@ -73,15 +75,24 @@ let supply_refr = line_refr
 let supply_ref = line_ref
 let supply_on = v(von_far) - v(vref_far)
 let supply_off = v(voff_far) - v(vref_far)
+* the buffers' systematic offsets: each line against its master, each window against the string's own
+let offset_pr = v(vb_pr_far) - v(xbiasgen.master_pr)
+let offset_sf = v(vb_sf_far) - v(xbiasgen.master_sf)
+let offset_amp = v(vb_amp_far) - v(xbiasgen.master_amp)
+let offset_cmp = v(vb_cmp_far) - v(xbiasgen.master_cmp)
+let offset_refr = v(vb_refr_far) - v(xbiasgen.master_refr)
+let offset_ref = v(vref_far) - v(xbiasgen.vref_level)
+let offset_on = supply_on - v(xbiasgen.window_on) + v(xbiasgen.vref_level)
+let offset_off = supply_off - v(xbiasgen.window_off) + v(xbiasgen.vref_level)
 let before_down = (t ge $&t_down - 50u) * (t le $&t_down)
 let window_down = (t ge $&t_down) * (t le $&t_up)
 let before_up = (t ge $&t_up - 50u) * (t le $&t_up)
-let window_up = (t ge $&t_up) * (t le $&t_rise)
-let before_supply = (t ge $&t_rise - 50u) * (t le $&t_rise)
-let window_supply = t ge $&t_rise
+let window_up = t ge $&t_up
+let before_supply = t le $&t_rise
+let window_supply = (t ge $&t_rise) * (t le $&t_down)
 let after_rise = (t ge $&t_fall - 50u) * (t le $&t_fall)
-let after_fall = t ge $&t_stop - 50u
-let power = -1e6 * mean(v(vdd) * i(vdd) * before_down) / mean(before_down)
+let after_fall = (t ge $&t_down - 50u) * (t le $&t_down)
+let power = -1e6 * mean(v(vdd) * i(vdd) * before_supply) / mean(before_supply)
 echo "power_uw = $&power"
 let overshoot = 0
 let worst = 0
@@ -95,18 +106,21 @@ foreach name pr sf amp cmp refr ref on off
   let high = vecmax(lv * window_up - 10 * (1 - window_up))
   let over_up = vecmax((base_up - lv) * window_up) / (high - base_up)
   let line_over = 100 * max(max(over_down, over_up), 0)
-  * supply step: the largest move from the level before the step, and the level left after each edge
+  * supply step: the largest move from the level before the step, the level left 2 ms after each edge included
   let lv = supply_$name
   let base_supply = mean(lv * before_supply) / mean(before_supply)
   let move = 1000 * vecmax(abs(lv - base_supply) * window_supply)
   let shift_rise = 1000 * (mean(lv * after_rise) / mean(after_rise) - base_supply)
   let shift_fall = 1000 * (mean(lv * after_fall) / mean(after_fall) - base_supply)
   let settled = 1000 * base_supply
+  let lv = offset_$name
+  let offset = 1000 * mean(lv * before_supply) / mean(before_supply)
   if ((base_down - low) < 0.5m) | ((high - base_up) < 0.5m)
     echo "Error: line $name did not take its kick"
   end
   echo "overshoot_pct_$name = $&line_over"
   echo "level_mv_$name = $&settled"
+  echo "offset_mv_$name = $&offset"
   echo "supply_step_mv_$name = $&move"
   echo "supply_shift_rise_mv_$name = $&shift_rise"
   echo "supply_shift_fall_mv_$name = $&shift_fall"
