@@ -11,8 +11,8 @@ Xptat master_pr master_sf master_amp master_cmp master_refr ptat_p ptat_n refr_l
 Xbuffer_pr master_pr vb_pr ptat_n vdd vss line_buffer_p tail=20
 Xbuffer_sf master_sf vb_sf ptat_p vdd vss line_buffer_n tail=40
 Xbuffer_amp master_amp vb_amp ptat_p vdd vss line_buffer_n tail=40
-Xbuffer_cmp master_cmp vb_cmp ptat_p vdd vss line_buffer_n tail=70
-Xbuffer_refr master_refr vb_refr ptat_p vdd vss line_buffer_n tail=20
+Xbuffer_cmp master_cmp vb_cmp ptat_p vdd vss line_buffer_n tail=80
+Xbuffer_refr master_refr vb_refr ptat_p vdd vss line_buffer_n tail=40
 
 * vref: a diode near its zero-temperature point plus a PTAT drop, both on vss
 * ten PTAT pfet units, cascoded as the PTAT's mirror

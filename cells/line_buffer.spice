@@ -1,21 +1,29 @@
 * Two flavours of one block: line_buffer_n drives an nfet gate line and refers it to vss,
 * line_buffer_p drives a pfet gate line and refers it to vdd. tail counts 10 nA units of the PTAT copy.
+* Slew helpers: a copy of the mirror diode's current against a fixed share of the tail turns a helper on
+* while the diode carries less than 40% of the tail (the line some 12 mV short of the master) and another
+* while it carries more than 60% (the line past it); between them the loop alone settles the line.
 
-.subckt line_buffer_n master line ptat_p vdd vss params: tail=20
-* tail from the PTAT pfet unit
-XMtail tail ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 m={tail} ad=4.64 as=4.64 pd=32.58 ps=32.58
-* pfet pair, own well on the tail so that the input reaches down to an nfet gate voltage
-XMin_master left master tail tail sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMin_line line line tail tail sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.subckt line_buffer_n master line ptat_p vdd vss params: tail=40
+* tail from the PTAT pfet unit at a quarter of its area (6 to 9% more current), a light load on ptat_p
+XMtail tail ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 m={tail} ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Low-threshold pfet pair, own well on the tail: a regular pfet took 1.12 V at ss_1v62_0c and left the tail 60 mV.
+XMin_master left master tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMin_line line line tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * nfet mirror on vss, the line's only rail; wide, so that its diode sits near the line (w=4 l=8 left 5 mV of offset)
-XMmirror_diode left left vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m={tail / 10} ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMmirror_out line left vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m={tail / 10} ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Slew helper: a quarter copy of the diode's current against a twentieth of the tail holds its gate low until
-* the master's side carries less than 20% of the tail, that is the line some 45 mV or more below the master.
-XMsense boost left vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={tail / 10} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsense_load boost ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 m={tail / 20} ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMmirror_diode left left vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={2 * tail / 5} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMmirror_out line left vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={2 * tail / 5} ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eighth copies of the diode, fingers of its own size (a narrower copy carried far less); tail a multiple of 40
+XMsense_up up_sense left vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={tail / 20} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsense_down down_sense left vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={tail / 20} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_up up_sense ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 m={tail / 20} ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_down down_sense ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 m={3 * tail / 40} ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pull-up follower, off in operation
-XMhelper vdd boost line vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhelper_up vdd up_sense line vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down, off in operation
+XMinvert_p down_gate down_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinvert_n down_gate down_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhelper_down line down_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends line_buffer_n
 
 .subckt line_buffer_p master line ptat_n vdd vss params: tail=20
@@ -25,11 +33,19 @@ XMtail tail ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 m={tail} ad=2.32 as=
 XMin_master left master tail vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMin_line line line tail vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pfet mirror on vdd: the line's only rail
-XMmirror_diode left left vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMmirror_out line left vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* slew helper, as in line_buffer_n with the rails swapped
-XMsense boost left vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsense_load boost ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 m={tail / 20} ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pull-down follower, off in operation
-XMhelper vss boost line vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMmirror_diode left left vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMmirror_out line left vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* quarter copies of the diode, one finger each; tail a multiple of 20
+XMsense_down down_sense left vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsense_up up_sense left vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_down down_sense ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 m={tail / 10} ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_up up_sense ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 m={3 * tail / 20} ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Pull-down, off in operation: a pfet follower to vss stopped near 0.9 V at ss, short of the line.
+XMinvert_down_p down_gate down_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinvert_down_n down_gate down_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhelper_down line down_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up, off in operation
+XMinvert_up_p up_gate up_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinvert_up_n up_gate up_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhelper_up line up_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends line_buffer_p
