@@ -9,9 +9,9 @@ Xptat master_pr master_sf master_amp master_cmp master_refr ptat_p ptat_n refr_l
 
 * gate lines; tails near 0.2 uA per nF of the array's line (benches/array_lines.spice), more on vb_refr
 Xbuffer_pr master_pr vb_pr ptat_n vdd vss line_buffer_p tail=20
-Xbuffer_sf master_sf vb_sf ptat_p vdd vss line_buffer_n tail=40
-Xbuffer_amp master_amp vb_amp ptat_p vdd vss line_buffer_n tail=40
-* wide pair, for start-up within 1 ms
+* wide pairs, in weak inversion for start-up within 1 ms
+Xbuffer_sf master_sf vb_sf ptat_p vdd vss line_buffer_n tail=40 pair_w=64 pair_l=8
+Xbuffer_amp master_amp vb_amp ptat_p vdd vss line_buffer_n tail=40 pair_w=96 pair_l=8
 Xbuffer_cmp master_cmp vb_cmp ptat_p vdd vss line_buffer_n tail=80 pair_w=32 pair_l=4
 * Short pair: master_refr carries 20 pA while refr_long is high, and the gate of a w=16 l=8 pair slowed its
 * switching to about 1 ms.

@@ -37,9 +37,10 @@ XMhelper_down line down_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 
 .subckt line_buffer_p master line ptat_n vdd vss params: tail=20
 * tail from the PTAT nfet unit
 XMtail tail ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 m={tail} ad=2.32 as=2.32 pd=16.58 ps=16.58
-* nfet pair
-XMin_master left master tail vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMin_line line line tail vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet pair, wide for weak inversion: at w=8 the pixel unit on vb_pr was 11.7% off 1 ms after a 1 us ramp
+* at ss_1v62_0c; the wide pair doubles the line's move on a supply step (0.11 mV against 0.03 mV at tt)
+XMin_master left master tail vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMin_line line line tail vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * pfet mirror on vdd: the line's only rail
 XMmirror_diode left left vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMmirror_out line left vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
