@@ -4,8 +4,12 @@
 .include benches/biases.spice
 .include benches/array_lines.spice
 
-Xbiasgen gen_vb_pr gen_vb_sf gen_vb_amp gen_vb_cmp gen_vb_refr gen_vref gen_von gen_voff refr_long vdd 0 biasgen
-+ ib_refr={ib_refr} ib_amp={ib_amp}
+* The generator's supply rises from 0 V to vdd in the first 1 us and then equals vdd, so that it starts as it does
+* at power-up. On a supply held from the operating point it can rest in its zero-current state: at tt the
+* operating point failed, the transient one found the reference off, and the run never ended.
+Vgenerator_supply vdd generator_supply PWL(0 {vdd} 1u 0)
+Xbiasgen gen_vb_pr gen_vb_sf gen_vb_amp gen_vb_cmp gen_vb_refr gen_vref gen_von gen_voff refr_long generator_supply 0
++ biasgen ib_refr={ib_refr} ib_amp={ib_amp}
 Xlines gen_vb_pr gen_vb_sf gen_vb_amp gen_vb_cmp gen_vb_refr gen_vref gen_von gen_voff
 + vb_pr vb_sf vb_amp vb_cmp vb_refr vref von voff vdd 0 array_lines
 .include benches/line_sense.spice

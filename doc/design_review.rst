@@ -257,8 +257,9 @@ Review of the plan for the array
 --------------------------------
 
 The plan for the refractory mode, the shared bias generator, the array and the tile was read against the cells
-as built, by hand calculation. Findings 27 to 29 and 31 are covered by work that is planned and not built yet;
-their last column names the bench or check that is to cover them.
+as built, by hand calculation. Findings 27 and 28 are covered in part by the shared bias generator and its
+benches, and in full only once the array bench is built; findings 29 and 31 are covered by work that is planned
+and not built yet. The last column names the bench or check that covers each one or is to cover it.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +277,11 @@ their last column names the bench or check that is to cover them.
      - serious
      - vref is held against vss and never derived from vdd. Each line has a budget between resets (vref and
        vb_pr 0.05 mV, vb_sf 0.1 mV, von and voff 1 mV).
-     - Planned: the array bench's supply steps of plus and minus 20 mV with 1 us edges at 10 pA and 100 pA
-       (function_array). Not built yet.
+     - vref in cells/biasgen.spice comes from PTAT units through res_high_po on an nfet diode, all on vss.
+       biasgen_stability prints each line's move on a 20 mV supply step with 1 us edges on the array's load
+       (sign-off run of `make check`, README section Shared bias generator): vref and vb_pr exceed their
+       0.05 mV budget (0.06 to 0.13 mV), the nfet lines and the windows are within theirs. The array bench's
+       supply steps at 10 pA and 100 pA (function_array) are not built yet.
    * - 28
      - A generator loaded with one row and four pixels settles 10 to 100 times faster than on the whole array,
        whose comparator tails put nanofarads on vb_cmp, so start-up and flash recovery would pass on the bench
@@ -285,7 +289,10 @@ their last column names the bench or check that is to cover them.
      - serious
      - Every line is loaded with the 128 x 128 array. The reference runs near 100 nA with window currents near a
        tenth of it, and the flash case adds the kick of the rest of the array.
-     - Planned: biasgen_startup, biasgen_stability and function_array at the array's load. Not built yet.
+     - biasgen_startup (ramps of 1 us and 10 ms) and biasgen_stability (a charge kick on each line) at every
+       corner, with every line on the 128 x 128 array's load of benches/array_lines.spice, measured from the
+       cells (sign-off run of `make check`, README section Shared bias generator). function_array, with the
+       flash's kick of the rest of the array, is not built yet.
    * - 29
      - With gate-voltage biasing every pixel current follows the rail drop. On thin rails the mid-row drop is
        about 10 mV, 0.77 of every bias current, and the reset and comparator slow by 30%.

@@ -254,8 +254,9 @@ def pins(inputs):
     vdd = sorted({corner["vdd"] for corner in inputs.corner_table})
     lines = ["## Pins and biases", ""]
     lines += paragraph(
-        "The pixel takes its biases as gate voltages, which the array's bias generator will make. On the bench they come",
-        "from bench currents into diode-connected masters (cells/masters.spice) outside the pixel. The references come",
+        "The pixel takes its biases as gate voltages, which the shared bias generator makes in an array (section Shared",
+        "bias generator). On the bench, and in every locked row, they come from bench currents into diode-connected",
+        "masters (cells/masters.spice) outside the pixel. The references come",
         "from bench sources through 100 kOhm each. The bench photodiode is 40 fF in parallel",
         "with the photocurrent and a dark current of 1 fA at 27 C that doubles every 8 C. The bench values below are",
         f"those of the bias table in {inputs.readme}.",

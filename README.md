@@ -116,6 +116,73 @@ of 1 point). Each judged ramp and step starts from a reset that the prime
 (benches/prime.spice) holds at 20 pA until its edge and the photoreceptor have settled, so that the pixel starts at
 its reset level at every setting (design notes, section Pixel and benches).
 
+## Shared bias generator
+
+In an array the pixel cannot carry its own masters: it takes its biases as gate voltages on lines that every
+pixel shares, and one generator a 128 x 128 array makes them (cells/biasgen.spice, with cells/ptat.spice,
+cells/line_buffer.spice and cells/reference_buffer.spice). A self-biased PTAT reference in weak inversion, two
+nfets of size ratio 8 with R (four res_high_po segments, 640 um at 0.35 um) in the wide one's source, gives
+I = U_T ln 8 / R, 100 nA at 27 C. A MIM capacitor kicks it on while the supply rises and a copy of its current
+turns the kick off (about 1 pA once running). Cascoded mirrors divide I into the five masters, which have the
+pixel's unit devices at the bench currents; the refractory master takes ib_refr in 10 pA units, and 20 pA while
+refr_long is high. An active mirror drives each gate line: a low-threshold pair compares the line with its master
+and a mirror on the line's own rail (vdd for vb_pr, vss for the nfet lines) drives it, with slew helpers that act
+only while the line is more than about 14 mV off. vref is ten PTAT units through twelve segments of R on an nfet
+diode, held against vss. A copy of I/10 flows through Rw (33 segments of R's type, 8.33 R) above and below vref,
+so the window is 0.833 U_T ln 8, 53 mV at 27 C, and follows U_T as the photoreceptor's slope does. Three
+unity-gain buffers drive vref, von and voff.
+
+```
+ vdd ─┬─────────────────────────────────────────────────────────────────────────────────────────────
+      │  ptat: I = U_T ln 8 / R ──► mirrors ──► masters: pr 10 nA, sf 1 nA, amp ib_amp, cmp 1 nA,
+      │  start-up kick                          refr ib_refr (20 pA while refr_long is high)
+      │        │ ptat_p, ptat_n                     │ master_*
+      │        ▼                                    ▼
+      │  10 I/10 ─► 12 R + nfet diode ─ vref_level   line_buffer_p ─► vb_pr   (referred to vdd)
+      │  I/10 ─► Rw ─ vref_level ─ Rw ─► I/10        line_buffer_n ─► vb_sf, vb_amp, vb_cmp, vb_refr (to vss)
+      │          voff_level       von_level          │
+      │  reference_buffer x 3 ─► vref, von, voff     └─► every pixel of the array, through the lines' RC
+ vss ─┴─────────────────────────────────────────────────────────────────────────────────────────────
+```
+
+| Pin | Direction | Use |
+|---|---|---|
+| vb_pr | out | photoreceptor load gate line, referred to vdd |
+| vb_sf, vb_amp, vb_cmp, vb_refr | out | follower sink, amplifier tail, comparator tail and refractory gate lines, referred to vss |
+| vref | out | amplifier reference and reset level, held against vss |
+| von, voff | out | vref less and plus the window, proportional to absolute temperature |
+| refr_long | in | logic; high sets ib_refr to 20 pA on every pixel (the benches' prime holds its events with it) |
+| vdd, vss | supply | the array's supply |
+| ib_refr, ib_amp | parameters | the refractory setting (20 pA to 4 nA in 10 pA units) and the amplifier bias that goes with it (2 or 4 nA) |
+
+### Lines and loads
+
+Each line carries the gates of every pixel (finding 28 of the design review). The gate capacitance of one pixel's
+devices on each line was measured by .ac at 1 kHz into the line at the operating point (schematic cells, 100 pA,
+the larger of switch open and closed, at each corner); the wire is one metal2 track through every tile at an
+80 um pitch (0.04 fF/um, 3.2 fF a pixel) with 9.78 kOhm from the generator to the far end (one row of 128 tiles at
+0.14 um and a 2 um spine). benches/array_lines.spice holds each line as a lumped pi with these values, every
+capacitance on the rail of its devices' sources.
+
+| Line | Devices on it, a pixel | Per pixel, tt (corners) | Array | Wire | Total |
+|---|---|---|---|---|---|
+| vb_pr | photoreceptor load, pfet w=2 l=8 | 55.6 fF (53.0 to 60.1) | 0.911 nF | 52.4 pF | 0.963 nF, to vdd |
+| vb_sf | follower sink, five nfet w=1 l=8 | 142.9 fF (139.3 to 146.1) | 2.341 nF | 52.4 pF | 2.394 nF |
+| vb_amp | amplifier tail, ten nfet w=1 l=4 | 139.3 fF (135.1 to 142.9) | 2.282 nF | 52.4 pF | 2.335 nF |
+| vb_cmp | comparator tails, twenty nfet w=1 l=4 | 278.7 fF (270.2 to 286.0) | 4.566 nF | 52.4 pF | 4.619 nF |
+| vb_refr | ramp sink w=2 l=8 and release bias w=1 l=8 | 78.6 fF (65.4 to 80.2) | 1.288 nF | 52.4 pF | 1.340 nF |
+| vref | amplifier input, nfet w=4 l=4 | 24.8 fF (23.3 to 24.8) | 0.406 nF | 52.4 pF | 0.459 nF |
+| von | ON comparator input, nfet w=4 l=4 | 45.8 fF (24.6 to 47.2, with the comparator's state) | 0.750 nF | 52.4 pF | 0.803 nF |
+| voff | OFF comparator input, nfet w=4 l=4 | 30.6 fF (23.9 to 31.4) | 0.501 nF | 52.4 pF | 0.554 nF |
+
+The model puts vb_pr's wire capacitance on vdd too, which holds only if the track runs over or between vdd
+shields; over the substrate its 52 pF would couple about 5% of a supply step onto the line. The tile's drawing
+must shield it.
+
+### Results
+
+GENERATOR_RESULTS
+
 ## Model
 
 `ibazo/model.py` computes the mean ON and OFF thresholds from the window, both comparators' trip points, the
@@ -257,6 +324,7 @@ scripts and the model bench with build/venv/bin/python.
     make curves                         # the datasheet's sweep, outside CI (about an hour at -j 4)
     make picture                        # doc/core_layout.png from the GDS
     make crossings                      # shortest benches at the crossings, outside CI: doc/corners.md
+    make temperature                    # ramps on the bench and on the generator at tt, 0 C and 70 C, outside CI
 
 build/gds/core.gds is built from layout/core.py by every target that needs it and is never committed.
 `make curves` refuses a tree whose cells, benches, layout or signoff files differ from its commit, so that every
@@ -269,19 +337,19 @@ curve names a run of committed sources.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that fails is listed in `signoff/pending` |
 | Magic and netgen | DRC, extraction and LVS of the core, run by signoff |
 | python3 (3.11 or later) with its venv module | build/venv, into which `make packages` installs numpy, scipy, matplotlib, pytest and klayout for the extractor, the model and budget, the card, the plots and datasheet, their tests and the layout script |
-| the SKY130 kit under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1 and the DRC decks |
+| the SKY130 kit under $PDK_ROOT | nfet_01v8, pfet_01v8 and their low-threshold pfet and nfet, cap_mim_m3_1, res_high_po and the DRC decks |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE file a block; pixel.spice wires the four blocks |
+| cells/ | one SPICE file a block; pixel.spice wires the four blocks, masters.spice holds the bench's bias masters, biasgen.spice the shared bias generator with its reference (ptat.spice) and buffers (line_buffer.spice, reference_buffer.spice) |
 | layout/ | core.py, the klayout.db script of the drawn core, and picture.py for its PNG |
-| benches/ | ngspice decks, one a bench, and the includes that they share (fixture, bias currents, photodiode, references, prime, ramp rate, reference step); benches/model holds the model's block decks |
+| benches/ | ngspice decks, one a bench, and the includes that they share (fixture, bias currents, photodiode, references, prime, ramp set, ramp rate, reference step, and for the generator its fixture, the array's line loads, the line sense devices and the lines' measure); benches/model holds the model's block decks |
 | ibazo/ | the raw-file reader and the threshold and latency extractor that the benches run as post scripts, the model (model.py), its bench (blocks.py) and budget, the curves sweep, the reader of a sign-off run folder (signoff_run.py), plots and datasheet writer, the emulator card and the crossings report |
 | tests/ | tests of the extractor, model, budget, curves and datasheet; tests/cases holds synthetic inputs and the scripts that write them; tests/faults holds the planted faults |
 | signoff/ | the pixel and core configurations, the locked limits and the list of open items |
-| crossings/ | the configuration of `make crossings`, outside signoff/ so that CI does not run it |
+| crossings/ | the configurations of `make crossings` and `make temperature`, outside signoff/ so that CI does not run them |
 | doc/ | the datasheet and its plots, design review, design notes, the crossings table and the layout picture |
 
 ## Bias and references

@@ -370,6 +370,73 @@ against about 12.2 at 10 pA. About 0.5 pA flows into pd at ff and 70 C from the 
 sweep gave the slope of vpr as 39.5 mV per e-fold at 30 to 100 pA, 30.7 at 1 to 3 pA and 20.8 at 0.3 to 1 pA. It
 sets the lowest usable photocurrent at the hot corners near 3 pA (13.2 to 13.9 points there).
 
+## Shared bias generator
+
+Figures in this section are from the schematic generator, in the block runs of its cells (plain ngspice and
+`signoff sim` at each corner) unless a row is named.
+
+**The prime's draw-back does not reach a shared line.** On the bench the prime holds each prime event by drawing
+all of ib_refr but 20 pA out of the refractory master. On the generator the master sits behind a buffer that
+holds the line, and in an array the line is every pixel's. The prime now raises a hold signal, which the bench
+fixture turns into the same draw-back and the generator fixture into its refr_long input, which sets the
+refractory division to 20 pA for every pixel. On the array's 1.34 nF load the line takes 208 to 233 us to fall to
+twice its 20 pA level and 512 to 713 us to return within 10% of 0.2 nA (scratch deck of the line on its load),
+inside the prime's 0.2 ms lead and its 1 ms rest after the hold; a faster switch lost master_refr at ff and 70 C.
+
+**Cross-rail junctions set a bias's supply-step error.** A supply edge charges every junction between a node held
+to one rail and the other rail. In the first PTAT a wide nfet cascode on ptat_p and a wide drain on master_pr
+moved the masters by 0.3 to 0.9% during 1 us edges, although the DC sensitivity was 0.2%/V. The cascodes on such
+nodes are now narrow and each master is held to its own rail by a MIM capacitor (1 pF on master_pr, 0.5 pF on the
+1 to 2 nA masters); the peak is 0.04 to 0.09% and the settled move under 0.01%. master_refr has no hold, since it
+would be slow at 20 pA, and still moves by 1.7 to 2.9% during the edge.
+
+**A kit parameter check at ss.** nfet_01v8 and pfet_01v8 at w=0.42 l=20 fail BSIM4's check that Pclm is positive
+at the ss corner, which stops the whole run. Those diodes are now 0.5 um wide.
+
+**vref from one diode and a PTAT drop.** An nfet diode's Vgs plus a PTAT drop is flat over temperature only near
+the threshold at 0 K, about 0.72 V for nfet_01v8, so at 0.9 V vref rises by about 0.6 mV/K (tt: 901.9 mV at
+ss_1v62_0c, 0 C, and 904.5 mV at ff_1v98_70c). The pixel's thresholds do not depend on vref's level within this
+range, so it stays; a gain of about 1.25 on a flat 0.72 V would remove the slope.
+
+**Window copies at another drain voltage.** A PTAT copy whose drain sat above the reference mirror's cascoded
+drain carried 4% (pfet) and 8% (nfet) more than I/10, and the windows were -56.7 and +54.8 mV at tt. Each window
+copy is now cascoded by replicas of the PTAT's own cascode biases; the windows are within 0.42 mV of the
+resistor string's and within 0.3 mV of U_T ln 8 x 0.833 at every corner.
+
+**A level diode in the reference buffer.** A diode stacked on the mirror's diode, meant to put both pair drains
+near the line, left the reference-side pair device 30 mV of drain voltage at fs_1v62_0c: vref read 34 mV high
+and the windows collapsed to -10 and +20 mV. Without it the three reference lines share one offset of about
+-3 mV, and the windows are unaffected.
+
+**A reference buffer referred to vdd.** With an nfet pair and a pfet mirror, vref moved 0.3 mV on a 20 mV supply
+step at tt, since the output followed the mirror's rail. A low-threshold pfet pair with its well on the tail and an
+nfet mirror refers the output to vss.
+
+**Full-size copies on ptat_p.** About 300 unit copies (77,000 um2 of gate) for the buffers' tails and helpers
+slowed the PTAT's recovery after its start-up kick, and the slew helpers pumped the lines to 0.7 V (569% off on
+vb_cmp at ss_1v62_0c). Tails and helper loads now copy a quarter of the unit's area; the copies that set a figure
+(vref's current, the window currents, the cascode biases) stay at the unit.
+
+**Slew helpers half on.** Narrow sense copies (w=0.5 against a w=4 diode) carried far less than their ratio, and
+uncascoded copies balanced half way at 1.98 V, where the inverters after them drew 3 uA; a helper left half on
+added about 5 mV of line offset. The senses now copy whole fingers of the mirror diode, are cascoded from the
+pair's tail, and trip at 40% and 60% of the tail. A pfet follower could not pull vb_pr down past about 0.9 V at ss
+with its body on vdd; an inverter and an nfet do.
+
+**Pairs in moderate inversion.** On the array's nanofarad lines, pairs in moderate inversion settled at about half
+the weak-inversion gm/C rate and missed the 1 ms start-up after the PTAT's overshoot. The pairs are now wide (W/L
+4 to 12). On vb_pr the width trades start-up against the supply step: at w=8 the step moved vb_pr by 0.03 to 0.06
+mV but the ss start-up was 11.7% off; at w=32 it is 9.3% off and the step 0.10 to 0.13 mV, above the 0.05 mV
+budget (three widths tried: 8, 16 and 32). The start-up row is the locked one, so w=32 stays; the array bench
+judges whether the step fires any pixel.
+
+**vref's supply step.** With ideal PTAT currents the vref buffer keeps vref within 0.035 to 0.051 mV on a 20 mV
+step; the PTAT's own current transient, which lasts a few hundred us, adds about 0.1 mV at ss_1v62_0c, so vref
+moves 0.06 to 0.13 mV against its 0.05 mV budget (about 0.5 point at most). A 20 pF filter on the reference node
+barely helped.
+
+**Thresholds over temperature.** TEMPERATURE_NOTE
+
 ## Planted faults
 
 **A follower slip that no row saw.** The first candidate for the second circuit fault, one follower sink unit
