@@ -499,7 +499,13 @@ def predictions(figures):
 
 def on_generator(figures, references, current):
     """The model's mean thresholds with the generator's vref and windows in place of the bench's."""
-    corner, _, _, _, _ = corner_model(dict(figures, references=references))
+    # The trip points were found at the bench's vref; vdiff's reset level follows vref, and so do they.
+    shift = references["vref"] - figures["references"]["vref"]
+    points = {
+        key: dict(values, trip_on_v=values["trip_on_v"] + shift, trip_off_v=values["trip_off_v"] + shift)
+        for key, values in figures["points"].items()
+    }
+    corner, _, _, _, _ = corner_model(dict(figures, references=references, points=points))
     return corner.threshold_on(current), corner.threshold_off(current)
 
 

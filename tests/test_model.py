@@ -213,6 +213,14 @@ def test_generator_window_scales_the_model_thresholds():
     assert off == pytest.approx(bench["model_off_10pA_points"], rel=1e-9)
 
 
+def test_generator_vref_alone_moves_no_threshold():
+    printed = {"generator_vref_v": VREF + 0.036, "generator_window_on_mv": 1e3 * WINDOW, "generator_window_off_mv": 1e3 * WINDOW}
+    on, off = blocks.on_generator(figures(), blocks.generator_references(printed, "generator"), 1e-9)
+    bench, _ = blocks.predictions(figures())
+    assert on == pytest.approx(bench["model_on_1nA_points"], rel=1e-9)
+    assert off == pytest.approx(bench["model_off_1nA_points"], rel=1e-9)
+
+
 def test_generator_run_without_its_window_fails_clearly():
     with pytest.raises(blocks.RunError, match="ramps_generator_1nA printed no generator_window_off_mv"):
         blocks.generator_references({"generator_vref_v": VREF, "generator_window_on_mv": 50.0}, "ramps_generator_1nA")
