@@ -4,12 +4,13 @@
 .include benches/biases.spice
 .include benches/array_lines.spice
 
-* The generator's supply rises from 0 V to vdd in the first 1 us and then equals vdd, so that it starts as it does
-* at power-up. On a supply held from the operating point it can rest in its zero-current state: at tt the
-* operating point failed, the transient one found the reference off, and the run never ended.
-Vgenerator_supply vdd generator_supply PWL(0 {vdd} 1u 0)
-Xbiasgen gen_vb_pr gen_vb_sf gen_vb_amp gen_vb_cmp gen_vb_refr gen_vref gen_von gen_voff refr_long generator_supply 0
-+ biasgen ib_refr={ib_refr} ib_amp={ib_amp}
+Xbiasgen gen_vb_pr gen_vb_sf gen_vb_amp gen_vb_cmp gen_vb_refr gen_vref gen_von gen_voff refr_long vdd 0 biasgen
++ ib_refr={ib_refr} ib_amp={ib_amp}
+* The supply is held from the operating point, so the start-up circuit never kicks. At tt the operating point
+* failed without this guess, the transient one found the reference off, and the run never ended. Started from a
+* 0 V supply instead, the unbiased pixel's on and off swung rail to rail about 1000 times in 4 us before the lines
+* came up, and the run crawled.
+.nodeset v(xbiasgen.ptat_n)=0.42 v(xbiasgen.ptat_p)={vdd - 1.0}
 Xlines gen_vb_pr gen_vb_sf gen_vb_amp gen_vb_cmp gen_vb_refr gen_vref gen_von gen_voff
 + vb_pr vb_sf vb_amp vb_cmp vb_refr vref von voff vdd 0 array_lines
 .include benches/line_sense.spice
