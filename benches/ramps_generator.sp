@@ -3,6 +3,8 @@ ibazo ramps_generator: ON and OFF thresholds with the pixel on the shared bias g
 .include cells/pixel.spice
 .include benches/generator_fixture.spice
 .include benches/ramp_set.spice
+* the pixel settles from its own power-up, after the generator's
+.param t_settle = {t_pixel_on + 2m + 10 * tau_slow}
 
 * the lines as the pixel takes them, settled, before the prime
 .param t_lines = {t_settle - held_early - 0.3m}

@@ -383,14 +383,15 @@ refractory division to 20 pA for every pixel. On the array's 1.34 nF load the li
 twice its 20 pA level and 512 to 713 us to return within 10% of 0.2 nA (scratch deck of the line on its load),
 inside the prime's 0.2 ms lead and its 1 ms rest after the hold; a faster switch lost master_refr at ff and 70 C.
 
-**The generator's operating point.** The generator bench holds the supply from the operating point, so the
-start-up circuit, which kicks only while the supply rises, does nothing there. At tt the operating point failed,
-the transient one found the reference off, and the ramps run did not end within signoff's 30 minutes (first
-`make check` of the generator). Starting the generator from a 0 V supply instead left the pixel unbiased for a few
-hundred us, and its on and off swung rail to rail about 1000 times in 4 us (tt, 40 us after the start), so that
-run crawled too. A guess for the reference's two gates (.nodeset) now lets the operating point converge at every
-corner; the start-up itself is judged by biasgen_startup. The oscillation of an unbiased pixel is a hazard for the
-array's power-up, which the array bench must show.
+**The generator's operating point.** The first generator bench held the supply from the operating point, so the
+start-up circuit, which kicks only while the supply rises, did nothing. At tt the operating point failed, the
+transient one found the reference off, and the ramps run did not end within signoff's 30 minutes (first `make
+check` of the generator). Started together from a 0 V supply, the pixel stayed unbiased for a few hundred us, its
+on and off swung rail to rail about 1000 times in 4 us (tt, 40 us after the start), and that run crawled too. A
+guess for the reference's gates (.nodeset) let the operating point converge at tt only with the generator
+behind a 0 V source, so it was dropped as fragile. The generator bench now starts the generator from its supply's
+rise and powers the pixel 1.5 ms later, once the lines are up (2.5 min for both currents at tt). The oscillation of
+an unbiased pixel is a hazard for the array's power-up, which the array bench must show.
 
 **Cross-rail junctions set a bias's supply-step error.** A supply edge charges every junction between a node held
 to one rail and the other rail. In the first PTAT a wide nfet cascode on ptat_p and a wide drain on master_pr
