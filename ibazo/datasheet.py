@@ -76,7 +76,7 @@ GENERATOR_RESULTS = [
     ("threshold_off_generator", "OFF threshold on the generator, 10 pA", EXTRACTED, "iph=1e-11", 1),
     ("threshold_off_generator", "OFF threshold on the generator, 1 nA", EXTRACTED, "iph=1e-09", 1),
     ("biasgen_startup", "lines off by more than 10% 1 ms after the supply reaches 1.62 V, ramps of 1 us and 10 ms", SCHEMATIC, None, 0),
-    ("biasgen_stability", "overshoot of the worst line after a kick of its array load", SCHEMATIC, None, 1),
+    ("biasgen_stability", "overshoot of the worst line after a kick of its array load", SCHEMATIC, None, 3),
     ("biasgen_power", "generator power, lines on the array's load", SCHEMATIC, None, 2),
 ]
 # what the generator's lines give a pixel's unit devices, as the generator's ramps bench prints it

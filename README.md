@@ -29,7 +29,7 @@ drawn by `layout/core.py`.
 
 ## Results
 
-The figures below come from `make check` on the design of commit 36265d8, that is `signoff run signoff/ibazo.toml` at the five corners
+The figures below come from the final `.ci/run` (its `make check`) at commit 580342c, that is `signoff run signoff/ibazo.toml` at the five corners
 of the specification: tt (1.8 V, 27 C), ss_1v62_0c, ff_1v98_70c, fs_1v62_0c (fs, 1.62 V, 0 C, low passives) and
 ff_1v62_70c (ff, 1.62 V, 70 C, low passives). Every pixel row simulates the photoreceptor, follower and reset from
 the schematic and the core from Magic's extraction of build/gds/core.gds. signoff's own table calls these rows "met
@@ -40,13 +40,14 @@ the model with the transistors. The sigma rows run 30 fixed-seed samples at each
 names them.
 
 That run ends SIGNOFF OPEN, with every locked row that is built met at the default setting and all three planted
-faults of the pixel caught. Open, in `signoff/pending`, which signoff prints on every run, are only the four rows
-of the shared bias generator and the array, which are not built yet.
+faults of the pixel caught. The shared bias generator's rows are met at every corner (section Shared bias
+generator). Open, in `signoff/pending`, which signoff prints on every run, are only the two rows of the array
+bench (function_array_tt and function_array), which is not built yet.
 
 | Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
 |---|---|---|---|---|---|---|
-| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.92 | 1.02 | 0.83 | 1.01 | 0.82 |
-| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.88 | 0.94 | 0.78 | 0.93 | 0.74 |
+| threshold sigma ON, 100 pA | at most 2.5 points (stretch 1.5) | 0.88 | 1.00 | 0.79 | 0.99 | 0.77 |
+| threshold sigma OFF, 100 pA | at most 2.5 points (stretch 1.5) | 0.94 | 0.93 | 0.80 | 0.94 | 0.79 |
 | threshold_on, 10 pA / 1 nA | 10 to 25 points | 13.3 / 12.9 | 14.6 / 14.0 | 12.2 / 11.5 | 14.9 / 14.3 | 12.4 / 11.7 |
 | threshold_off, 10 pA / 1 nA | 10 to 25 points | 13.6 / 13.2 | 15.2 / 14.2 | 12.4 / 11.5 | 14.8 / 14.1 | 12.6 / 11.8 |
 | latency_on_2x, 1 nA | at most 100 us (stretch 20) | 17.5 | 17.7 | 17.7 | 16.5 | 17.4 |
@@ -56,10 +57,10 @@ of the shared bias generator and the array, which are not built yet.
 | static_power, 100 pA | at most 220 nW, at tt | 141.1 | | | | |
 | function_tt and function, 10 pA, 100 pA, 1 nA | 0 wrong responses | 0 | 0 | 0 | 0 | 0 |
 | photoreceptor_stability, worst of 10 pA to 1 nA | at most 20% | 2.2 | 1.5 | 3.0 | 3.2 | 3.0 |
-| amplifier_stability | at most 10% | 0 | 0 | 0.001 | 0 | 0 |
+| amplifier_stability | at most 10% | 0 | 0 | 0 | 0 | 0 |
 | startup, latch forced set and cleared | 0 wrong | 0 | 0 | 0 | 0 | 0 |
 | model_error_on, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.25 | 0.27 | 0.09 | 0.40 | 0.18 |
-| model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.14 | 0.61 | 0.19 | 0.61 | 0.13 |
+| model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.14 | 0.62 | 0.18 | 0.62 | 0.12 |
 
 A 30-sample sigma is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same
 seed gives other samples on the schematic and on the extraction.
@@ -77,7 +78,8 @@ gives it.
 The amplifier's bias is part of the setting. At ib_refr of 2 nA and more the auto-zero must settle within a hold of
 about 30 us or less, and the amplifier takes ib_amp 4 nA (a 20 nA tail); every other setting, the default included,
 takes 2 nA. `make curves` runs the refractory bench (1 nA, a ramp that keeps the pixel firing) over the table below
-at the five corners, on the extracted core (record at commit 36265d8):
+at the five corners, on the extracted core (record at commit 36265d8; the rerun at d7e9641, with the masters
+out of the pixel, gives the same figures within 0.1%):
 
 Refractory period and capture time in us, each from the event to rst below 0.3 V and to the switch's last
 conduction:
@@ -181,7 +183,67 @@ must shield it.
 
 ### Results
 
-GENERATOR_RESULTS
+The generator's rows are the project's, beyond the specification; the locked rows still run on the bench
+fixture. Figures from the final `.ci/run` at commit 580342c (its `make check`, every corner); the pixel rows run
+the pixel with the extracted core at the far end of the array's lines (benches/generator_fixture.spice,
+benches/ramps_generator.sp), and the generator is simulated from its schematic.
+
+| Row | Limit | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
+|---|---|---|---|---|---|---|
+| threshold_on_generator, 10 pA / 1 nA | 12 to 15 points | 13.38 / 12.91 | 13.29 / 12.77 | 14.04 / 13.12 | 13.72 / 13.18 | 14.25 / 13.29 |
+| threshold_off_generator, 10 pA / 1 nA | 12 to 15 points | 13.54 / 13.06 | 13.81 / 12.89 | 14.00 / 12.97 | 13.58 / 13.12 | 14.19 / 13.23 |
+| biasgen_startup, lines off by more than 10% 1 ms after 1.62 V, ramps of 1 us and 10 ms | 0 | 0 | 0 | 0 | 0 | 0 |
+| biasgen_stability, worst line's overshoot after a kick | at most 10% | 0.003 | 0.002 | 0.008 | 0.008 | 0.005 |
+| biasgen_power | at most 10 uW | 6.89 | 5.08 | 9.75 | 6.85 | 7.77 |
+
+On the bench's fixed 53 mV window the same thresholds run from 11.5 to 15.2 points over the corners; on the
+generator they run from 12.8 to 14.3. What the lines give a pixel's unit devices at the far end, and vref and the
+windows, as the generator's ramps bench prints them (10 pA):
+
+| Figure | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c |
+|---|---|---|---|---|---|
+| ib_pr (nA) | 9.94 | 8.32 | 12.61 | 10.85 | 12.58 |
+| ib_sf (nA) | 1.046 | 0.867 | 1.339 | 1.123 | 1.315 |
+| ib_amp (nA) | 2.13 | 1.76 | 2.74 | 2.28 | 2.68 |
+| ib_cmp (nA) | 1.063 | 0.877 | 1.371 | 1.136 | 1.343 |
+| ib_refr (nA) | 0.221 | 0.183 | 0.288 | 0.238 | 0.283 |
+| vref (V) | 0.896 | 0.902 | 0.905 | 0.936 | 0.904 |
+| vref - von, voff - vref (mV) | 52.8, 52.8 | 48.1, 48.1 | 60.3, 60.3 | 48.6, 48.5 | 60.3, 60.3 |
+
+The currents are PTAT and follow R's corner (high at ss, low at ff), from 0.83 to 1.34 times the bench values. The
+buffered windows are within 0.3 mV of 0.833 U_T ln 8 at every corner. The line buffers' own offsets, from the
+stability bench of the same run, are -0.3 to +0.4 mV on vb_pr, vb_sf, vb_amp and vb_cmp and +1.3 to +2.7 mV on
+vb_refr, where the far pixel's unit carries 0.221 nA at tt against its master's 0.2 nA, so the refractory period
+is about 10% shorter than on the bench; vref, von and voff share an offset of about -3 mV, which leaves the
+windows alone.
+
+A supply step of 20 mV with 1 us edges moves each line against its rail by at most, over the corners (the same
+bench): vb_sf, vb_amp and vb_cmp 0.020 mV, vb_refr 0.039 mV, von and voff against vref 0.064 mV, all within their
+budgets (0.1 mV, and 1 mV for the windows); vref 0.060 to 0.126 mV and vb_pr 0.103 to 0.127 mV, over their 0.05 mV
+budgets (up to about 0.5 point). The moves are transient: 2 ms after the edge each line is back within 0.002 mV.
+vref's comes from the reference's own current transient (0.035 to 0.051 mV with ideal PTAT currents); vb_pr's pair
+is wide so that the line starts within 10% in 1 ms at ss, and a narrower pair that met the step missed the start-up
+(design notes, section Shared bias generator). The array bench judges whether a supply step fires any pixel.
+
+Over temperature the generator's window follows U_T, as the photoreceptor's slope does. Mean thresholds at tt and
+1.8 V at 0 C and 70 C (`make temperature` at commit 580342c, extracted core, points):
+
+| Threshold | Bench, 0 C | Bench, 70 C | Move | Generator, 0 C | Generator, 70 C | Move |
+|---|---|---|---|---|---|---|
+| ON, 10 pA | 14.77 | 12.20 | -2.57 | 13.41 | 13.92 | +0.51 |
+| ON, 1 nA | 14.08 | 11.43 | -2.65 | 12.91 | 12.98 | +0.07 |
+| OFF, 10 pA | 14.74 | 12.44 | -2.30 | 13.49 | 14.13 | +0.64 |
+| OFF, 1 nA | 13.99 | 11.69 | -2.30 | 13.00 | 13.17 | +0.17 |
+
+On the bench's fixed 53 mV window the thresholds fall by 2.3 to 2.65 points from 0 C to 70 C; on the generator
+they move by 0.64 point at most. What is left at 10 pA is the leakage onto pd at 70 C, which dilutes the contrast
+(design notes, section Below 10 pA).
+
+The benches' prime holds each prime event by raising refr_long. On the array's load the refractory line takes 208
+to 233 us to fall to twice its 20 pA level and 512 to 713 us to come back within 10% of 0.2 nA (a scratch deck of
+the line on its load, schematic), within the prime's lead of 0.2 ms and its rest of 1 ms and more. The generator
+is not drawn; its schematic holds about 2.5 mm2 of devices, most of it the reference's 1%-matched mirror units
+and its resistors, an estimate from the devices' areas.
 
 ## Model
 
@@ -203,8 +265,9 @@ devices). The block decks instantiate the photoreceptor, follower and core in th
 the devices of the pixel's sample k, and `-D model_seed=N` draws the samples as `signoff sim ... --seed N` does.
 `python -m ibazo.budget --corner NAME` prints each term, their covariance over the samples and the total. At tt
 (`python -m ibazo.budget --corner tt --run FOLDER` on the model bench's folder of the `make check` above), one point
-is 3.93 mV at vdiff, and the model gives a sigma of 0.90 points for ON and 0.88 for OFF, most of it from the
-comparators (2.5 and 2.8 mV) and the amplifier (2.3 mV). A 100-sample sigma is known to about 7%; the design notes (section Model) compare the model with 100-sample
+is 3.93 mV at vdiff, and the model gives a sigma of 0.88 points for ON and 0.96 for OFF, most of it from the
+comparators (2.5 and 2.7 mV) and the amplifier (2.6 mV). These draws differ from those before the masters left
+the pixel (0.90 and 0.88), since the kit draws in netlist order and the masters now come first. A 100-sample sigma is known to about 7%; the design notes (section Model) compare the model with 100-sample
 pixel runs on the same draws and on others. The model also gives the share of an array that misses a 20% step or
 fires on a 5% step, and the rate of noise events from Rice's formula for the threshold crossings of the noise at
 vdiff. The [datasheet](doc/datasheet.md) has these figures at every corner.
@@ -269,7 +332,7 @@ names each of them, and exit status 1; an unknown corner ends it with exit statu
 From the `make check` above, at tt and 100 pA:
 
     $ python -m ibazo.card --corner tt
-    v2e:  --pos_thres 0.132 --neg_thres 0.135 --sigma_thres 0.0092 --cutoff_hz 9350 --leak_rate_hz 0.019 --shot_noise_rate_hz 9.1e-11 --refractory_period 0.000319
+    v2e:  --pos_thres 0.132 --neg_thres 0.135 --sigma_thres 0.0094 --cutoff_hz 9350 --leak_rate_hz 0.019 --shot_noise_rate_hz 9.3e-11 --refractory_period 0.000319
     ESIM: --contrast_threshold_pos=0.132 --contrast_threshold_neg=0.135 --refractory_period_ns=319000
 
     Corner tt, photocurrent 100 pA, sign-off run build/signoff/ibazo (verdict OPEN, signoff 1.6c).
@@ -278,11 +341,11 @@ From the `make check` above, at tt and 100 pA:
     |---|---|---|---|---|
     | --pos_thres, --contrast_threshold_pos | 0.132 | transistor_on_100pA_points = 13.2 points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
     | --neg_thres, --contrast_threshold_neg | 0.135 | transistor_off_100pA_points = 13.49 points, the model bench's whole-pixel ramps at 100 pA (spec/model/tt/command.log) | tt | extracted core |
-    | --sigma_thres | 0.0092 | threshold_sigma_on = 0.919 points, the larger of ON and OFF (OFF 0.88), 30 samples at iph=1e-10 (spec/values.csv) | tt | extracted core |
+    | --sigma_thres | 0.0094 | threshold_sigma_off = 0.936 points, the larger of ON and OFF (ON 0.883), 30 samples at iph=1e-10 (spec/values.csv) | tt | extracted core |
     | --cutoff_hz | 9350 | cutoff_100pA_hz, .ac of the photoreceptor and follower at vpr (spec/model/tt/command.log) | tt | schematic |
     | --leak_rate_hz | 0.019 | leak_rate_per_s of the idle row at iph=1e-11, 20 ms: vdiff drifts +1.01 mV/s towards voff, OFF events, where v2e's leak events are ON events (spec/idle/tt_iph_1e-11/post.log) | tt | extracted core |
-    | --shot_noise_rate_hz | 9.1e-11 | noise_event_rate_per_s, ON and OFF, from .noise at vpr at 100 pA (spec/model/tt/command.log) | tt | model |
-    | --refractory_period, --refractory_period_ns | 0.000319, 319000 | capture_us = 319.5, from each event until the switch stops conducting (vdiff leaving va, taken back from its 1 and 2 mV departures), beside refractory_us = 415 to rst below 0.3 V; the refractory bench at the default ib_refr, row capture_default (spec/refractory/tt/post.log) | tt | extracted core |
+    | --shot_noise_rate_hz | 9.3e-11 | noise_event_rate_per_s, ON and OFF, from .noise at vpr at 100 pA (spec/model/tt/command.log) | tt | model |
+    | --refractory_period, --refractory_period_ns | 0.000319, 319000 | capture_us = 319.4, from each event until the switch stops conducting (vdiff leaving va, taken back from its 1 and 2 mV departures), beside refractory_us = 415.1 to rst below 0.3 V; the refractory bench at the default ib_refr, row capture_default (spec/refractory/tt/post.log) | tt | extracted core |
 
 ## Core layout
 

@@ -404,9 +404,10 @@ would be slow at 20 pA, and still moves by 1.7 to 2.9% during the edge.
 at the ss corner, which stops the whole run. Those diodes are now 0.5 um wide.
 
 **vref from one diode and a PTAT drop.** An nfet diode's Vgs plus a PTAT drop is flat over temperature only near
-the threshold at 0 K, about 0.72 V for nfet_01v8, so at 0.9 V vref rises by about 0.6 mV/K (tt: 901.9 mV at
-ss_1v62_0c, 0 C, and 904.5 mV at ff_1v98_70c). The pixel's thresholds do not depend on vref's level within this
-range, so it stays; a gain of about 1.25 on a flat 0.72 V would remove the slope.
+the threshold at 0 K, about 0.72 V for nfet_01v8, so at 0.9 V vref rises with temperature: 0.884 V at 0 C and
+0.918 V at 70 C at tt (`make temperature`), 0.896 to 0.936 V over the five corners. The pixel's thresholds do not
+depend on vref's level within this range, so it stays; a gain of about 1.25 on a flat 0.72 V would remove the
+slope.
 
 **Window copies at another drain voltage.** A PTAT copy whose drain sat above the reference mirror's cascoded
 drain carried 4% (pfet) and 8% (nfet) more than I/10, and the windows were -56.7 and +54.8 mV at tt. Each window
@@ -445,7 +446,12 @@ step; the PTAT's own current transient, which lasts a few hundred us, adds about
 moves 0.06 to 0.13 mV against its 0.05 mV budget (about 0.5 point at most). A 20 pF filter on the reference node
 barely helped.
 
-**Thresholds over temperature.** TEMPERATURE_NOTE
+**Thresholds over temperature.** With bench sources the window is fixed at 53 mV while the photoreceptor's slope
+follows U_T, so the thresholds fall as 1/T: at tt from 0 C to 70 C by 2.57 and 2.65 points (ON, 10 pA and 1 nA)
+and 2.30 and 2.30 (OFF). On the generator the window follows U_T too, and the same runs move by +0.51, +0.07,
++0.64 and +0.17 points (`make temperature` at commit 580342c, extracted core). The rest at 10 pA is the leakage
+onto pd at 70 C, which dilutes the contrast. At the five corners the generator's thresholds span 12.8 to 14.3
+points against 11.5 to 15.2 on the bench.
 
 ## Planted faults
 
