@@ -12,6 +12,7 @@ from ibazo.signoff_run import (
     CONFIG,
     CORE_LIMITS,
     EXTRACTED,
+    GENERATOR_CURRENTS,
     KINDS,
     LIMITS,
     MODEL,
@@ -99,8 +100,6 @@ GENERATOR_PINS = [
     ["vdd, vss", "supply", "the array's supply"],
     ["ib_refr, ib_amp", "parameter", "the refractory setting and the amplifier bias that goes with it"],
 ]
-GENERATOR_CURRENTS = (("10pA", "10 pA"), ("1nA", "1 nA"))
-GENERATOR_PICKS = {"10pA": "1e-11", "1nA": "1e-09"}
 LINE_HEADER = "| Line |"
 TEMPERATURES = ("tt_0c", "tt_70c")
 REFRACTORY_NUMBERS = ["ib_refr_a", "ib_amp_a", "refractory_us", "capture_us", "max_rate_per_s"]
@@ -478,11 +477,10 @@ def generator(inputs):
         )
         rows = []
         for corner in inputs.corners:
-            for current, label in GENERATOR_CURRENTS:
+            for current, label, pick in GENERATOR_CURRENTS:
                 cells = []
                 for polarity in POLARITIES:
                     predicted = inputs.models[corner][f"model_generator_{polarity}_{current}_points"]
-                    pick = f"iph={GENERATOR_PICKS[current]}"
                     measured = inputs.pixel(f"threshold_{polarity}_generator", pick)[corner]
                     cells += [f"{predicted:.2f}", f"{measured:.2f}", f"{predicted - measured:+.2f}"]
                 rows.append([corner, label, *cells])
@@ -494,9 +492,9 @@ def generator(inputs):
         f"points, from `make temperature` ({inputs.temperature_folder}/CORNER/spec/values.csv):",
     )
     rows = []
-    for polarity in ("on", "off"):
-        for pick, current in (("iph=1e-11", "10 pA"), ("iph=1e-09", "1 nA")):
-            cells = [f"{polarity.upper()}, {current}"]
+    for polarity in POLARITIES:
+        for _, label, pick in GENERATOR_CURRENTS:
+            cells = [f"{polarity.upper()}, {label}"]
             for row in (f"threshold_{polarity}", f"threshold_{polarity}_generator"):
                 cold, hot = (
                     corner_values(inputs.temperature[corner], row, [corner], pick, f"{inputs.temperature_folder}/{corner}")[corner]

@@ -31,8 +31,10 @@ MODEL_FIGURES = [
     "noise_event_rate_per_s",
     "mv_per_point",
 ] + [f"{kind}_{polarity}_{current}_points" for kind in KINDS for polarity in POLARITIES for current, _ in MODEL_CURRENTS]
-# the model with the shared bias generator's vref and windows, at the generator rows' photocurrents
-MODEL_FIGURES += [f"model_generator_{polarity}_{current}_points" for polarity in POLARITIES for current in ("10pA", "1nA")]
+# the photocurrents of the shared bias generator's threshold rows: name, label, the rows' parameter
+GENERATOR_CURRENTS = (("10pA", "10 pA", "iph=1e-11"), ("1nA", "1 nA", "iph=1e-09"))
+# the model with the generator's vref and windows
+MODEL_FIGURES += [f"model_generator_{polarity}_{current}_points" for polarity in POLARITIES for current, _, _ in GENERATOR_CURRENTS]
 
 
 class RunError(Exception):
