@@ -287,6 +287,14 @@ def results(inputs):
     ]
     lines += table_lines(["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"], corner_rows)
     lines += result_rows(inputs, RESULTS)
+    lines += paragraph(
+        "The threshold rows read exponential ramps of 2000 points/s at 10 pA, rising as the square root of the",
+        "photocurrent to 10000 points/s at 250 pA and above (benches/ramp_rate.spice). On slower ramps the drift of",
+        "vdiff between events, which the idle row measures over 20 ms at 10 pA, adds to the change of light, and the",
+        "drift is largest at the hot corners. Where vdiff drifts down, as at ff_1v98_70c, the ON threshold falls and",
+        "the OFF threshold rises; there, at 1 nA, the ON threshold is under the specification's 10 points on a ramp of",
+        "30 points/s (the extracted core, in a ramp run outside CI).",
+    )
 
     name = "core_stability"
     core = inputs.core_rows[name]

@@ -77,6 +77,19 @@ def test_generator_section_from_known_values(case):
     assert "| ON, 10 pA | 14.5 | 11.5 | -3.00 | 12.8 | 13.2 | +0.50 |" in lines
 
 
+def test_ramp_rates_follow_the_results_table(case):
+    folder, out = case
+    lines = write(folder, out).splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("The threshold rows read exponential ramps"))
+    assert lines[start - 2].startswith("| model OFF threshold against the transistors")
+    end = lines.index("", start)
+    assert lines[end + 1].startswith("The drawn core alone")
+    text = "\n".join(lines[start:end])
+    assert "2000 points/s at 10 pA" in text and "10000 points/s at 250 pA" in text
+    # doc/datasheet.md and the README carry the generator's words without a new run
+    for document in (ROOT / "doc" / "datasheet.md", ROOT / "README.md"):
+        assert text in document.read_text(), document
+
 def test_generator_run_without_its_window_fails_clearly(case):
     folder, out = case
     log = folder / "signoff" / "ibazo" / "spec" / "ramps_generator" / "ff_1v98_70c_iph_1e-11" / "run.log"

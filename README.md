@@ -62,6 +62,13 @@ bench (function_array_tt and function_array), which is not built yet.
 | model_error_on, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.25 | 0.27 | 0.09 | 0.40 | 0.18 |
 | model_error_off, worst of 10 pA, 100 pA, 1 nA | at most 2 points | 0.14 | 0.62 | 0.18 | 0.62 | 0.12 |
 
+The threshold rows read exponential ramps of 2000 points/s at 10 pA, rising as the square root of the photocurrent
+to 10000 points/s at 250 pA and above (benches/ramp_rate.spice). On slower ramps the drift of vdiff between events,
+which the idle row measures over 20 ms at 10 pA, adds to the change of light, and the drift is largest at the hot
+corners. Where vdiff drifts down, as at ff_1v98_70c, the ON threshold falls and the OFF threshold rises; there, at 1
+nA, the ON threshold is under the specification's 10 points on a ramp of 30 points/s (the extracted core, in a ramp
+run outside CI).
+
 A 30-sample sigma is known to about 13%, and the kit draws one offset per transistor in netlist order, so the same
 seed gives other samples on the schematic and on the extraction.
 

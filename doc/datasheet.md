@@ -81,6 +81,13 @@ schematic", since three of the four blocks have no layout. The sigma rows use 30
 | model ON threshold against the transistors, worst of 10 pA, 100 pA, 1 nA | at most 2 | points | model | 0.25 | 0.27 | 0.09 | 0.41 | 0.18 | met |
 | model OFF threshold against the transistors, worst of 10 pA, 100 pA, 1 nA | at most 2 | points | model | 0.14 | 0.62 | 0.18 | 0.62 | 0.12 | met |
 
+The threshold rows read exponential ramps of 2000 points/s at 10 pA, rising as the square root of the photocurrent
+to 10000 points/s at 250 pA and above (benches/ramp_rate.spice). On slower ramps the drift of vdiff between events,
+which the idle row measures over 20 ms at 10 pA, adds to the change of light, and the drift is largest at the hot
+corners. Where vdiff drifts down, as at ff_1v98_70c, the ON threshold falls and the OFF threshold rises; there, at 1
+nA, the ON threshold is under the specification's 10 points on a ramp of 30 points/s (the extracted core, in a ramp
+run outside CI).
+
 The drawn core alone, from the sign-off run of signoff/core.toml (build/signoff/core):
 
 | Row | Limit | Unit | Simulated | tt | ss_1v62_0c | ff_1v98_70c | fs_1v62_0c | ff_1v62_70c | Status |
