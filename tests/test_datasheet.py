@@ -86,9 +86,12 @@ def test_ramp_rates_follow_the_results_table(case):
     assert lines[end + 1].startswith("The drawn core alone")
     text = "\n".join(lines[start:end])
     assert "2000 points/s at 10 pA" in text and "10000 points/s at 250 pA" in text
+    # the words quote this rate; a new rate needs new words
+    assert ".param rate = {2000 * min(5, sqrt(iph / 10p))}" in (ROOT / "benches" / "ramp_rate.spice").read_text()
     # doc/datasheet.md and the README carry the generator's words without a new run
     for document in (ROOT / "doc" / "datasheet.md", ROOT / "README.md"):
         assert text in document.read_text(), document
+
 
 def test_generator_run_without_its_window_fails_clearly(case):
     folder, out = case
